@@ -1,0 +1,33 @@
+Dewpa start-up from a supply ramp, gain at the reset code
+.include dut.spice
+
+* supply, reference and input common mode ramp together, as on the patch
+.param tramp=100u
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+iref vdd ibias pwl(0 0 {tramp} 0.5u)
+vref vocm 0 pwl(0 0 {tramp} 0.9)
+vcmin cmin 0 pwl(0 0 {tramp} 0.9)
+
+* code 10 on the pins, but reset holds the latches at code 0 and gain_load stays low
+vcode3 code3 0 pwl(0 0 {tramp} {vdd})
+vcode2 code2 0 0
+vcode1 code1 0 pwl(0 0 {tramp} {vdd})
+vcode0 code0 0 0
+vload load 0 0
+vrstn rstn 0 pwl(0 0 {tramp + 200u} 0 {tramp + 200.1u} {vdd})
+
+vd vd 0 dc 0 sin(0 50m 1k 1m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1u 4m
+let outcm = (v(outp) + v(outn))/2
+meas tran cm_avg avg outcm from=2m to=4m
+let vocm_error_mv = abs(cm_avg - 0.9)*1000
+print vocm_error_mv
+wrdata wave.txt v(inp)-v(inn) v(outp)-v(outn)
+.endc
+.end

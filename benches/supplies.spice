@@ -1,0 +1,6 @@
+* Steady supply, reference current, output common-mode reference and input common mode
+
+vsupply vdd 0 {vdd}
+iref vdd ibias 0.5u
+vref vocm 0 0.9
+vcmin cmin 0 0.9

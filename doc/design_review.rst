@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each
+fault was worked through as a concrete case at its worst corner. The table keeps the
+result. Every fix is in the circuit, and no limit was eased. The last column names the
+run or row that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With pfet_01v8 for M3 (threshold near -1.1 V at ss and 0 C) X sits at 0.4 V to
+       0.6 V at 1.62 V, so M1 has almost no Vds at the -5 dB THD crest and the boost
+       loop collapses. The CMFB input pair loses its Vds the same way.
+     - serious
+     - M3, M7, their cascodes and the OTA loads are pfet_01v8_lvt, M1 is
+       nfet_01v8_lvt.
+     - Headroom printout of the gain bench (Vds of M1, Vsd of Ib, Vds of the I2
+       cascode at both crests of the -5 dB point) at every corner, and the row
+       thd_min_gain at ss_0c_1v62 and ff_85c_1v62.
+   * - DR-2
+     - The conductance at S adds g_S·R_S/2 to the gain, up to +1 dB on codes 0 to 2,
+       and the low Early voltage of the kit costs about 0.5 dB at code 10 through
+       M3/M7 mismatch of Vsd and ro7 loading R_half.
+     - serious
+     - I2, M3 and M7 are cascoded, with M3c and M7c on one gate. The resistance at S
+       must exceed 120 MΩ.
+     - Rows gain_error and step_min at every corner, and the project's row
+       s_node_resistance (gain bench, both crests of the -5 dB point).
+   * - DR-3
+     - res_high_po is highest at the high corner and 85 C (+17.5 %) and lowest at the
+       low corner and 0 C (-15 %). The first corner set never ran fast and hot at
+       1.62 V, and paired high resistors with 0 C.
+     - serious
+     - Five corners: tt, ss_0c_1v62 and ss_85c_1v62 with passives high, ff_85c_1v62
+       and ff_0c_1v98 with passives low.
+     - The locked corner set. The crossings ss with passives low and ff with passives
+       high are still to be run once outside CI (listed in signoff/pending).
+   * - DR-4
+     - Steering I2 at S with an undegenerated device gives the CMFB loop an outside
+       gain of 7 to 12 and a crossing beyond the output pole (38 to 48 degrees).
+     - serious
+     - The steering path is degenerated for a gain near 1, and the loop itself
+       crosses near 25 kHz with a Miller capacitor under 10 pF.
+     - Row cmfb_phase_margin at every code and corner, and startup_common_mode.
+   * - DR-5
+     - M1's body tied to S puts its whole gate capacitance on S. At codes 0 to 2 the
+       boost loop crosses near 3.4 MHz with 37 to 40 degrees.
+     - serious
+     - Each X node gets Cx to vdd.
+     - Row boost_phase_margin at every code and corner.
+   * - DR-6
+     - The shunt switches sit at the 0.9 V midpoint, where a PMOS is off at ss and 0 C
+       and a body-biased NMOS is at threshold. The R_S switches have only 0.57 V of
+       overdrive.
+     - minor
+     - One nfet_01v8_lvt per shunt, sized at ss and 0 C for under 1 % of its shunt.
+       The R_S switches have W/L of 16 or more.
+     - Rows gain_error and step_max at ss_0c_1v62, codes 3 and 7 in particular.
+   * - DR-7
+     - The degenerated steering device of DR-4 does not fit under S. At ss, 0 C and
+       1.62 V with passives high, 0.35 µA through about 1.1 MΩ drops 0.39 V, so with
+       S at 0.45 V the steering device and its cascode leave saturation. The review
+       run (``tests/cases/review/steering_at_s.sp`` at ss_0c_1v62) gave 2.8 MΩ at S
+       at rest and 1.4 MΩ at the crest, where 120 MΩ is needed, and the current fell
+       from 0.34 µA to 0.28 µA.
+     - serious
+     - The voltage-to-current conversion runs in its own branch away from S, and its
+       current is copied into both S nodes through cascoded NMOS mirrors that fit in
+       0.3 V.
+     - Project row s_node_resistance, rows gain_error and thd_min_gain at every
+       corner, and cmfb_phase_margin for the pole that the mirrors add.

@@ -1,0 +1,1 @@
+"""Figures from ngspice wrdata files, for signoff post scripts."""

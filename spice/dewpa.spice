@@ -1,0 +1,17 @@
+* Dewpa programmable-gain amplifier, top level
+
+.subckt dewpa vdd vss inp inn outp outn vocm ibias gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n
+
+xbias vdd vss ibias vbn vbnc vbp vbpc dewpa_bias
+
+xcmfb vdd vss vocm vcm vcmfb_ota vbn vbnc dewpa_cmfb
+
+* Two squares of metal1 between the CMFB output and the steering gate. The stability
+* testbench injects across it, so the loop can be measured without editing the netlist.
+rbrkcm vcmfb_ota vcmfb sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+xcore vdd vss inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
+
+xdec vdd vss gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_decoder
+
+.ends dewpa

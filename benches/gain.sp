@@ -2,24 +2,75 @@ Dewpa gain at 1 kHz over the eleven codes, with headroom and resistance at S
 .include dut.spice
 .include supplies.spice
 .include static_code.spice
-vd vd 0 dc 0 ac 1
+.param vdc=0
+vd vd 0 dc {vdc} ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
-* gain of each code through the pins
-let const.gains = vector(11)
-let const.k = 0
-while const.k < 11
-  alterparam code = $&const.k
+* result vectors live in the const plot, made before the first analysis
+let gains = vector(11)
+let m1_vds = vector(2)
+let ib_vsd = vector(2)
+let sink_vds = vector(2)
+let rs_node = vector(2)
+let m1_vds_n = vector(2)
+let ib_vsd_n = vector(2)
+let sink_vds_n = vector(2)
+let rs_node_n = vector(2)
+
+* gain of each code through the pins, and its response for the datasheet
+foreach code 0 1 2 3 4 5 6 7 8 9 10
+  alterparam code = $code
   reset
   ac lin 1 1k 1k
   let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
-  set value = $&gain
-  let const.gains[const.k] = $value
-  echo "gain_db_$&const.k = $value"
-  let const.k = const.k + 1
+  let const.gains[$code] = gain
+  echo "gain_db_$code = $&gain"
+  ac dec 20 10 10meg
+  wrdata response_{$code}.txt (v(outp) - v(outn))/(v(inp) - v(inn))
 end
+
+* headroom and resistance at S at both crests of the -5 dB THD point (0.2 V differential
+* input). The resistance is that of the cascoded branches into S, from their small-signal
+* parameters: the I2 sink with its steering copy, and M3 under M3c.
+alterparam code = 0
+foreach side 0 1
+  alterparam vdc = {0.2 - 0.4*$side}
+  reset
+  op
+  let const.m1_vds[$side] = v(xdut.xcore.xp) - v(xdut.xcore.sp)
+  let const.m1_vds_n[$side] = v(xdut.xcore.xn) - v(xdut.xcore.sn)
+  let const.ib_vsd[$side] = v(vdd) - v(xdut.xcore.xp)
+  let const.ib_vsd_n[$side] = v(vdd) - v(xdut.xcore.xn)
+  let const.sink_vds[$side] = v(xdut.xcore.sp) - v(xdut.xcore.dsinkp)
+  let const.sink_vds_n[$side] = v(xdut.xcore.sn) - v(xdut.xcore.dsinkn)
+
+  let g_bottom = @m.xdut.xcore.xm2p.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmstp.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let g_cascode = @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let gm_cascode = @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
+  let g_top = @m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let g_top_cascode = @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gm_top_cascode = @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
+  let const.rs_node[$side] = 1/(1/r_sink + 1/r_top)
+
+  let g_bottom = @m.xdut.xcore.xm2n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmstn.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let g_cascode = @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let gm_cascode = @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
+  let g_top = @m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let g_top_cascode = @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gm_top_cascode = @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
+  let const.rs_node_n[$side] = 1/(1/r_sink + 1/r_top)
+end
+
+* figures
 setplot const
 let nominal = -5 + 2.5*vector(11)
 let error = abs(gains - nominal)
@@ -27,34 +78,11 @@ let steps = gains[1,10] - gains[0,9]
 let error_db = vecmax(error)
 let step_min_db = vecmin(steps)
 let step_max_db = vecmax(steps)
+let headroom_m1_vds_v = min(vecmin(m1_vds), vecmin(m1_vds_n))
+let headroom_ib_vsd_v = min(vecmin(ib_vsd), vecmin(ib_vsd_n))
+let headroom_sink_cascode_vds_v = min(vecmin(sink_vds), vecmin(sink_vds_n))
+let rs_node_mohm = min(vecmin(rs_node), vecmin(rs_node_n))/1e6
 print error_db step_min_db step_max_db
-
-* headroom at both crests of the -5 dB THD point (0.2 V differential input)
-alterparam code = 0
-reset
-let const.m1 = vector(2)
-let const.ib = vector(2)
-let const.sink = vector(2)
-let const.rs = vector(2)
-let const.side = 0
-foreach crest 0.2 -0.2
-  alter vd dc = $crest
-  op
-  let m1_vds = min(v(xdut.xcore.xp) - v(xdut.xcore.sp), v(xdut.xcore.xn) - v(xdut.xcore.sn))
-  let ib_vsd = min(v(vdd) - v(xdut.xcore.xp), v(vdd) - v(xdut.xcore.xn))
-  let sink_vds = min(v(xdut.xcore.sp) - v(xdut.xcore.dsinkp), v(xdut.xcore.sn) - v(xdut.xcore.dsinkn))
-  set value = $&m1_vds
-  let const.m1[const.side] = $value
-  set value = $&ib_vsd
-  let const.ib[const.side] = $value
-  set value = $&sink_vds
-  let const.sink[const.side] = $value
-  let const.side = const.side + 1
-end
-setplot const
-let headroom_m1_vds_v = vecmin(m1)
-let headroom_ib_vsd_v = vecmin(ib)
-let headroom_sink_cascode_vds_v = vecmin(sink)
-print headroom_m1_vds_v headroom_ib_vsd_v headroom_sink_cascode_vds_v
+print headroom_m1_vds_v headroom_ib_vsd_v headroom_sink_cascode_vds_v rs_node_mohm
 .endc
 .end

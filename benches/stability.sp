@@ -21,9 +21,9 @@ set wr_vecnames
 option numdgt=12
 
 foreach source icmv icmi ibpv ibpi ibnv ibni
-  alter $source acmag = 1
+  alter @{$source}[acmag] = 1
   ac dec 20 0.1 1g
-  alter $source acmag = 0
+  alter @{$source}[acmag] = 0
 end
 
 setplot ac1

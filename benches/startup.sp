@@ -24,9 +24,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran 1u 4m
-let outcm = (v(outp) + v(outn))/2
-meas tran cm_avg avg outcm from=2m to=4m
-let vocm_error_mv = abs(cm_avg - 0.9)*1000
+* worst instant, so that a common mode that rings or oscillates is not averaged away
+let cm_error = abs((v(outp) + v(outn))/2 - v(vocm))
+meas tran cm_error_max max cm_error from=2m to=4m
+let vocm_error_mv = cm_error_max*1000
 print vocm_error_mv
 wrdata wave.txt v(inp)-v(inn) v(outp)-v(outn)
 .endc

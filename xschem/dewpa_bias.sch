@@ -17,27 +17,27 @@ C {sky130_fd_pr/res_generic_m1.sym} 0 -500 0 0 {name=Rlink W=0.5 L=2 model=res_g
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l8 lab=ibias}
 C {devices/lab_pin.sym} 0 -470 0 1 {name=l9 lab=vbnc}
 T {Rlink: pin strap, the reference current enters at vbnc} 40 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rn1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rn1 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l10 lab=vbnc}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l11 lab=rn_1}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 -300 0 0 {name=Rn2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 -300 0 0 {name=Rn2 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 -330 0 1 {name=l13 lab=rn_1}
 C {devices/lab_pin.sym} 160 -270 0 1 {name=l14 lab=rn_2}
 C {devices/lab_pin.sym} 140 -300 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 -300 0 0 {name=Rn3 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -300 0 0 {name=Rn3 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l16 lab=rn_2}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l17 lab=rn_3}
 C {devices/lab_pin.sym} 300 -300 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=Rn4 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=Rn4 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -330 0 1 {name=l19 lab=rn_3}
 C {devices/lab_pin.sym} 480 -270 0 1 {name=l20 lab=rn_4}
 C {devices/lab_pin.sym} 460 -300 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 -300 0 0 {name=Rn5 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 -300 0 0 {name=Rn5 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l22 lab=rn_4}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l23 lab=vbn}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l24 lab=vss}
-T {Rn1 to Rn5: five 70 um units (353 k), 0.5 uA sets vbnc - vbn so the bottom Vds sits near 0.2 V} -20 -390 0 0 0.2 0.2 {}
+T {Rn1 to Rn5: five 62 um units (313 k), 0.5 uA sets vbnc - vbn, so a core sink's bottom Vds sits at 0.18 V to 0.23 V} -20 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -80 0 0 {name=Mnc W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l25 lab=vbn}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l26 lab=vbnc}
@@ -49,20 +49,20 @@ C {devices/lab_pin.sym} 120 90 0 1 {name=l29 lab=ref_mid}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 120 120 0 1 {name=l32 lab=vss}
-T {Mnb: W 8 L 20 carries ibias at the vbn density, its Vds is the core bottom Vds} 190 80 0 0 0.2 0.2 {}
+T {Mnb: W 8 L 20 carries ibias at the vbn density. A W 24 sink copies it 0.8% to 2.1% high, three W 8 fingers within 0.6%} 190 80 0 0 0.2 0.2 {}
 T {vbp and vbpc: one 0.5 uA branch mirrored from the reference} 1200 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -500 0 0 {name=Mpb W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l33 lab=pref_mid}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 1320 -530 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l36 lab=vdd}
-T {Mpb: W 8 L 8 at 0.5 uA, vbp density; W 4 would read 10 mV low from narrow-width shift} 1390 -540 0 0 0.2 0.2 {}
+T {Mpb: W 8 L 8 at 0.5 uA, vbp density, in the same model bin as the core's W 16} 1390 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mpc W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l37 lab=vbp}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l38 lab=vbpc}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l39 lab=pref_mid}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l40 lab=vdd}
-T {Mpc: W 4 L 1 at 0.5 uA, vbpc density; its Vsg sits 19 mV under W 8, taken up in Rp} 1390 -340 0 0 0.2 0.2 {}
+T {Mpc: W 4 L 1 at 0.5 uA, vbpc density} 1390 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=Rp1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -130 0 1 {name=l41 lab=vbp}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l42 lab=rp_1}
@@ -83,7 +83,7 @@ C {sky130_fd_pr/res_high_po.sym} 1840 -100 0 0 {name=Rp5 W=0.35 L=70 model=res_h
 C {devices/lab_pin.sym} 1840 -130 0 1 {name=l53 lab=rp_4}
 C {devices/lab_pin.sym} 1840 -70 0 1 {name=l54 lab=vbpc}
 C {devices/lab_pin.sym} 1820 -100 0 0 {name=l55 lab=vss}
-T {Rp1 to Rp5: five 70 um units (353 k), puts the core cascode sources 0.23 V to 0.27 V below vdd} 1180 -190 0 0 0.2 0.2 {}
+T {Rp1 to Rp5: five 70 um units (353 k), puts a core cascode's source 0.23 V to 0.27 V below vdd} 1180 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 140 0 0 {name=Msc W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 110 0 1 {name=l56 lab=vbpc}
 C {devices/lab_pin.sym} 1280 140 0 0 {name=l57 lab=vbnc}

@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 120 -570 0 1 {name=l8 lab=diode}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l9 lab=diode}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=l11 lab=vdd}
-T {Mla: W 4 L 16, near strong inversion at 0.15 uA; long L keeps load mismatch under 3 mV at the input} 190 -640 0 0 0.2 0.2 {}
+T {Mla: W 4 L 16, moderate inversion at 0.13 uA; long L keeps its gm near 1.4 uS, so its mismatch adds little to the input offset} 190 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=Mlb W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l12 lab=first}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l13 lab=diode}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 120 -410 0 1 {name=l16 lab=diode}
 C {devices/lab_pin.sym} 80 -380 0 0 {name=l17 lab=vcm}
 C {devices/lab_pin.sym} 120 -350 0 1 {name=l18 lab=source_a}
 C {devices/lab_pin.sym} 120 -380 0 1 {name=l19 lab=vss}
-T {Mia: W 8 L 4, weak inversion, 1/gm near 250 k beside 848 k of degeneration} 190 -420 0 0 0.2 0.2 {}
+T {Mia: W 8 L 4, weak inversion, 1/gm near 290 k beside 847 k of degeneration} 190 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -380 0 0 {name=Mib W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l20 lab=first}
 C {devices/lab_pin.sym} 680 -380 0 0 {name=l21 lab=vocm}
@@ -85,7 +85,7 @@ C {sky130_fd_pr/res_high_po.sym} 1760 0 0 0 {name=Rsa12 W=0.35 L=70 model=res_hi
 C {devices/lab_pin.sym} 1760 -30 0 1 {name=l57 lab=rsa_11}
 C {devices/lab_pin.sym} 1760 30 0 1 {name=l58 lab=tail}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l59 lab=vss}
-T {Rsa1 to Rsa12: 12 units of 70 um (0.85 M) per side, sets gm near 0.9 uS, drops 0.13 V} -20 -90 0 0 0.2 0.2 {}
+T {Rsa1 to Rsa12: 12 units of 70 um (0.85 M) per side, sets gm near 0.9 uS, drops 0.11 V} -20 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=Rsb1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l60 lab=source_b}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l61 lab=rsb_1}
@@ -140,14 +140,14 @@ C {devices/lab_pin.sym} 120 430 0 1 {name=l96 lab=tail}
 C {devices/lab_pin.sym} 80 460 0 0 {name=l97 lab=vbn}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 120 460 0 1 {name=l99 lab=vss}
-T {Mt: W 4.8 L 20, 0.3 uA at the vbn density; one tail, so its mismatch is common mode. No cascode, the tail sits at 0.29 V at ss 0 C} 190 420 0 0 0.2 0.2 {}
+T {Mt: W 4.8 L 20 on vbn carries 0.27 uA, not 0.3, because the kit models widths under 5 um in another bin. One tail, so its error is common mode. No cascode, the tail sits at 0.29 V at ss 0 C} 190 420 0 0 0.2 0.2 {}
 T {second stage and compensation} 1400 -750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=Mo W=6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l100 lab=vcmfb}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l101 lab=first}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l103 lab=vdd}
-T {Mo: W 6 L 8, same density as Mlb at 0.45 uA; reaches vdd - 0.3 V} 1490 -640 0 0 0.2 0.2 {}
+T {Mo: W 6 L 8, the density of Mlb at 0.45 uA; the output holds the input within 1 mV up to vdd - 0.09 V} 1490 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -380 0 0 {name=Moc W=3.6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -410 0 1 {name=l104 lab=vcmfb}
 C {devices/lab_pin.sym} 1380 -380 0 0 {name=l105 lab=vbnc}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1420 -190 0 1 {name=l108 lab=sink_mid}
 C {devices/lab_pin.sym} 1380 -160 0 0 {name=l109 lab=vbn}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1420 -160 0 1 {name=l111 lab=vss}
-T {Mos: W 7.2 L 20, 0.45 uA at the vbn density; swings down to 0.6 V} 1490 -200 0 0 0.2 0.2 {}
+T {Mos: W 7.2 L 20, 0.45 uA at the vbn density; the output holds the input within 1 mV down to 0.04 V} 1490 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 -600 0 0 {name=Rz1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 -630 0 1 {name=l112 lab=first}
 C {devices/lab_pin.sym} 2300 -570 0 1 {name=l113 lab=rz_1}
@@ -188,7 +188,7 @@ T {Rz1 to Rz6: 6 units (0.42 M), above 1/gm of Mo at every corner, so the zero s
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=Cc model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -330 0 1 {name=l130 lab=zero}
 C {devices/lab_pin.sym} 2300 -270 0 1 {name=l131 lab=vcmfb}
-T {Cc: 48 x 48 um MIM, about 4.6 pF, sets the loop crossing near 25 kHz} 2340 -340 0 0 0.2 0.2 {}
+T {Cc: 48 x 48 um MIM, about 4.6 pF, puts the loop crossing at 15 kHz to 26 kHz with 79 degrees or more} 2340 -340 0 0 0.2 0.2 {}
 T {wire estimates} 0 680 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l132 lab=vcmfb}

@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CELLS := dewpa_core dewpa_cmfb dewpa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists decoder test clean
+.PHONY: all netlists decoder test plots clean
 
 all: netlists decoder
 	signoff sim signoff/dewpa.toml walk --corner tt
@@ -33,6 +33,11 @@ build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder
 test: netlists decoder
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+# datasheet plots in doc/, from runs at typical
+plots: netlists decoder
+	signoff sim signoff/dewpa.toml gain walk --corner tt --out build/plots
+	$(PYTHON) scripts/plot_results.py --gain-run build/plots/spec/gain/tt --walk-run build/plots/spec/walk/tt --out doc
 
 clean:
 	rm -rf build

@@ -31,7 +31,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
   let const.gains[$code] = gain
   echo "gain_db_$code = $&gain"
   ac dec 20 10 10meg
-  wrdata response_{$code}.txt (v(outp) - v(outn))/(v(inp) - v(inn))
+  let response = (v(outp) - v(outn))/(v(inp) - v(inn))
+  wrdata response_{$code}.txt response
 end
 
 * headroom and resistance at S at both crests of the -5 dB THD point (0.2 V differential

@@ -25,6 +25,12 @@ def parse_window(text):
 
 
 def window_gain(time, signal_in, signal_out, frequency, start, stop):
+    # "9m" parses a hair above the 9 ms that ngspice wrote, so allow rounding at the ends
+    slack = 1e-9 * (time[-1] - time[0])
+    if time[0] - slack <= start < time[0]:
+        start = time[0]
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the data "
                            f"({time[0]:.6g} s to {time[-1]:.6g} s)")

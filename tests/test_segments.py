@@ -167,3 +167,19 @@ def test_command_line(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no such file" in done.stderr
+
+
+def test_window_to_the_last_sample(tmp_path, capsys):
+    # 9 steps of 1 ms end at 9e-3, and "9m" parses as 0.009000000000000001
+    path = tmp_path / "steps.txt"
+    gain_steps(path, [0.0] * 7 + [6.0, 6.0], step=1e-3)
+    code, figures, _ = measure(["--file", path, "--freq", FREQUENCY, "--window", "7m:9m:6"], capsys)
+    assert code == 0
+    assert figures["gain_error_db"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_window_past_the_last_sample(tmp_path, capsys):
+    path = tmp_path / "steps.txt"
+    gain_steps(path, [0.0] * 9, step=1e-3)
+    assert "outside the data" in failure(["--file", path, "--freq", FREQUENCY, "--window", "7m:9.001m:0"],
+                                         capsys)

@@ -1,0 +1,385 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -900 -1350 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -900 -1320 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -900 -1290 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -900 -1260 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -900 -1230 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -900 -1200 0 0 {name=p6 lab=outn}
+C {devices/opin.sym} -900 -1170 0 0 {name=p7 lab=vcm}
+C {devices/ipin.sym} -900 -1140 0 0 {name=p8 lab=vcmfb}
+C {devices/ipin.sym} -900 -1110 0 0 {name=p9 lab=vbn}
+C {devices/ipin.sym} -900 -1080 0 0 {name=p10 lab=vbnc}
+C {devices/ipin.sym} -900 -1050 0 0 {name=p11 lab=vbp}
+C {devices/ipin.sym} -900 -1020 0 0 {name=p12 lab=vbpc}
+C {devices/ipin.sym} -900 -990 0 0 {name=p13 lab=rs_sel1}
+C {devices/ipin.sym} -900 -960 0 0 {name=p14 lab=rs_sel0}
+C {devices/ipin.sym} -900 -930 0 0 {name=p15 lab=sh_en2}
+C {devices/ipin.sym} -900 -900 0 0 {name=p16 lab=sh_en1}
+C {devices/ipin.sym} -900 -870 0 0 {name=p17 lab=sh_en0}
+T {Dewpa core} -900 -1500 0 0 0.4 0.4 {}
+T {Drawn by scripts/draw_core.py: edit the script and rerun it, not this sheet} -900 -1450 0 0 0.25 0.25 {}
+T {positive half} 0 -1350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=Mibp W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1170 0 1 {name=l1 lab=xp}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 20 -1230 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vdd}
+T {Ib 1 uA at the vbp density (W 16 L 8)} 70 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -1200 0 0 {name=Cxp W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -1230 0 1 {name=l5 lab=xp}
+C {devices/lab_pin.sym} 700 -1170 0 1 {name=l6 lab=vdd}
+T {3.06 pF, 1.5 times 1.05 C_S gm3/gm1 (C_S
+3.6 pF, gm3/gm1 0.55 at typical)} 770 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1400 -1200 0 0 {name=Rbrkp W=0.5 L=2 model=res_generic_m1 mult=1}
+C {devices/lab_pin.sym} 1400 -1230 0 1 {name=l7 lab=xp}
+C {devices/lab_pin.sym} 1400 -1170 0 1 {name=l8 lab=g3p}
+T {loop break for the stability bench, g3
+reaches gates only} 1470 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -900 0 0 {name=M1p W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -930 0 1 {name=l9 lab=xp}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=l10 lab=inp}
+C {devices/lab_pin.sym} 20 -870 0 1 {name=l11 lab=sp}
+C {devices/lab_pin.sym} 20 -900 0 1 {name=l12 lab=sp}
+T {W 200 L 4, 800 um2 against flicker
+noise; Vgs 0.33 V at 1 uA; own p-well,
+body on S} 70 -940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 -900 0 0 {name=Cpwp m=1 value=0.42p}
+C {devices/lab_pin.sym} 700 -930 0 1 {name=l13 lab=sp}
+C {devices/lab_pin.sym} 700 -870 0 1 {name=l14 lab=vdd}
+T {p-well to deep n-well junction of M1,
+estimate: 1400 um2 and 160 um (26 x 54
+um well), kit pw2dn cj and cjsw at 1.2 V
+reverse} 770 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M3p W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l15 lab=d3p}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l16 lab=g3p}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l18 lab=vdd}
+T {W 64 L 8, 512 um2: near weak inversion
+for gm3 of 15 uS, saturated at the 0.23
+V to 0.28 V under M3c} 70 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3cp W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l19 lab=sp}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l20 lab=vbpc}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l21 lab=d3p}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l22 lab=vdd}
+T {W 8 L 1 at 1 uA, vbpc density} 70 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -600 0 0 {name=M7p W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l23 lab=d7p}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l24 lab=g3p}
+C {devices/lab_pin.sym} 720 -630 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l26 lab=vdd}
+T {W 64 L 8, copies M3 1:1} 770 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M7cp W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l27 lab=outp}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l28 lab=vbpc}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l29 lab=d7p}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l30 lab=vdd}
+T {W 8 L 1, same Vsd for M3 and M7} 770 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M2cp W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l31 lab=sp}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l32 lab=vbnc}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l33 lab=dsinkp}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l34 lab=vss}
+T {W 32 L 2 at 2 uA (I2 and steering), vbnc
+W/L; L 2 keeps S above 150 Mohm at every
+corner} 70 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M2p W=24 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l35 lab=dsinkp}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l36 lab=vbn}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l38 lab=vss}
+T {W 24 L 20: 1.5 uA at the vbn density,
+480 um2} 70 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=Mstp W=8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l39 lab=dsinkp}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l40 lab=steer_sink}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l42 lab=vss}
+T {W 8 L 20 at 0.5 uA, 1:1 copy of the
+steering current} 770 60 0 0 0.2 0.2 {}
+T {negative half} 2200 -1350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -1200 0 0 {name=Mibn W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1170 0 1 {name=l43 lab=xn}
+C {devices/lab_pin.sym} 2180 -1200 0 0 {name=l44 lab=vbp}
+C {devices/lab_pin.sym} 2220 -1230 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 2220 -1200 0 1 {name=l46 lab=vdd}
+T {Ib 1 uA at the vbp density (W 16 L 8)} 2270 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1200 0 0 {name=Cxn W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 -1230 0 1 {name=l47 lab=xn}
+C {devices/lab_pin.sym} 2900 -1170 0 1 {name=l48 lab=vdd}
+T {3.06 pF, 1.5 times 1.05 C_S gm3/gm1 (C_S
+3.6 pF, gm3/gm1 0.55 at typical)} 2970 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 3600 -1200 0 0 {name=Rbrkn W=0.5 L=2 model=res_generic_m1 mult=1}
+C {devices/lab_pin.sym} 3600 -1230 0 1 {name=l49 lab=xn}
+C {devices/lab_pin.sym} 3600 -1170 0 1 {name=l50 lab=g3n}
+T {loop break for the stability bench, g3
+reaches gates only} 3670 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=M1n W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -930 0 1 {name=l51 lab=xn}
+C {devices/lab_pin.sym} 2180 -900 0 0 {name=l52 lab=inn}
+C {devices/lab_pin.sym} 2220 -870 0 1 {name=l53 lab=sn}
+C {devices/lab_pin.sym} 2220 -900 0 1 {name=l54 lab=sn}
+T {W 200 L 4, 800 um2 against flicker
+noise; Vgs 0.33 V at 1 uA; own p-well,
+body on S} 2270 -940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 -900 0 0 {name=Cpwn m=1 value=0.42p}
+C {devices/lab_pin.sym} 2900 -930 0 1 {name=l55 lab=sn}
+C {devices/lab_pin.sym} 2900 -870 0 1 {name=l56 lab=vdd}
+T {p-well to deep n-well junction of M1,
+estimate: 1400 um2 and 160 um (26 x 54
+um well), kit pw2dn cj and cjsw at 1.2 V
+reverse} 2970 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -600 0 0 {name=M3n W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -570 0 1 {name=l57 lab=d3n}
+C {devices/lab_pin.sym} 2180 -600 0 0 {name=l58 lab=g3n}
+C {devices/lab_pin.sym} 2220 -630 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 2220 -600 0 1 {name=l60 lab=vdd}
+T {W 64 L 8, 512 um2: near weak inversion
+for gm3 of 15 uS, saturated at the 0.23
+V to 0.28 V under M3c} 2270 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M3cn W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l61 lab=sn}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l62 lab=vbpc}
+C {devices/lab_pin.sym} 2220 -430 0 1 {name=l63 lab=d3n}
+C {devices/lab_pin.sym} 2220 -400 0 1 {name=l64 lab=vdd}
+T {W 8 L 1 at 1 uA, vbpc density} 2270 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -600 0 0 {name=M7n W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -570 0 1 {name=l65 lab=d7n}
+C {devices/lab_pin.sym} 2880 -600 0 0 {name=l66 lab=g3n}
+C {devices/lab_pin.sym} 2920 -630 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 2920 -600 0 1 {name=l68 lab=vdd}
+T {W 64 L 8, copies M3 1:1} 2970 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -400 0 0 {name=M7cn W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l69 lab=outn}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l70 lab=vbpc}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=l71 lab=d7n}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=l72 lab=vdd}
+T {W 8 L 1, same Vsd for M3 and M7} 2970 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -150 0 0 {name=M2cn W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l73 lab=sn}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l74 lab=vbnc}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l75 lab=dsinkn}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l76 lab=vss}
+T {W 32 L 2 at 2 uA (I2 and steering), vbnc
+W/L; L 2 keeps S above 150 Mohm at every
+corner} 2270 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=M2n W=24 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 70 0 1 {name=l77 lab=dsinkn}
+C {devices/lab_pin.sym} 2180 100 0 0 {name=l78 lab=vbn}
+C {devices/lab_pin.sym} 2220 130 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2220 100 0 1 {name=l80 lab=vss}
+T {W 24 L 20: 1.5 uA at the vbn density,
+480 um2} 2270 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 100 0 0 {name=Mstn W=8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l81 lab=dsinkn}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l82 lab=steer_sink}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l84 lab=vss}
+T {W 8 L 20 at 0.5 uA, 1:1 copy of the
+steering current} 2970 60 0 0 0.2 0.2 {}
+T {R_S: 6 / 13 / 41 units of 8.25 k a side (99 k, 313.5 k, 990 k; 1 % short to centre the follower loss)} 0 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 550 0 0 {name=RSap[5:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 520 0 1 {name=l85 lab=sp,rsap[4:0]}
+C {devices/lab_pin.sym} 0 580 0 1 {name=l86 lab=rsap[4:0],a_p}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l87 lab=vss}
+T {6 units, 49.5 k} 250 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RSbp[12:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 720 0 1 {name=l88 lab=a_p,rsbp[11:0]}
+C {devices/lab_pin.sym} 0 780 0 1 {name=l89 lab=rsbp[11:0],b_p}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l90 lab=vss}
+T {13 units, 107 k} 250 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 950 0 0 {name=RScp[40:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 920 0 1 {name=l91 lab=b_p,rscp[39:0]}
+C {devices/lab_pin.sym} 0 980 0 1 {name=l92 lab=rscp[39:0],mid}
+C {devices/lab_pin.sym} -20 950 0 0 {name=l93 lab=vss}
+T {41 units, 338 k} 250 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 550 0 0 {name=RSan[5:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 520 0 1 {name=l94 lab=sn,rsan[4:0]}
+C {devices/lab_pin.sym} 800 580 0 1 {name=l95 lab=rsan[4:0],a_n}
+C {devices/lab_pin.sym} 780 550 0 0 {name=l96 lab=vss}
+T {6 units, 49.5 k} 1050 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 750 0 0 {name=RSbn[12:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 720 0 1 {name=l97 lab=a_n,rsbn[11:0]}
+C {devices/lab_pin.sym} 800 780 0 1 {name=l98 lab=rsbn[11:0],b_n}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l99 lab=vss}
+T {13 units, 107 k} 1050 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 950 0 0 {name=RScn[40:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 920 0 1 {name=l100 lab=b_n,rscn[39:0]}
+C {devices/lab_pin.sym} 800 980 0 1 {name=l101 lab=rscn[39:0],mid}
+C {devices/lab_pin.sym} 780 950 0 0 {name=l102 lab=vss}
+T {41 units, 338 k} 1050 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=Msel0 W=32 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l103 lab=a_p}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l104 lab=rs_sel0}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l105 lab=a_n}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l106 lab=vss}
+T {W/L 64: 112 ohm at ss, 0 C, 1.62 V, 0.1
+% of 100 k} 1670 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 850 0 0 {name=Msel1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 820 0 1 {name=l107 lab=b_p}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l108 lab=rs_sel1}
+C {devices/lab_pin.sym} 1620 880 0 1 {name=l109 lab=b_n}
+C {devices/lab_pin.sym} 1620 850 0 1 {name=l110 lab=vss}
+T {W/L 16: 453 ohm at ss, 0 C, 1.62 V, 0.14
+% of 316 k} 1670 810 0 0 0.2 0.2 {}
+T {Load: units of 37.5 k; R_L 24, Rc 2 x 30, shunts 80 / 60 / 45 end to end} 2400 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 550 0 0 {name=RLp[23:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 520 0 1 {name=l111 lab=outp,rlp[22:0]}
+C {devices/lab_pin.sym} 2400 580 0 1 {name=l112 lab=rlp[22:0],vss}
+C {devices/lab_pin.sym} 2380 550 0 0 {name=l113 lab=vss}
+T {R_L 900 k} 2650 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 750 0 0 {name=Rcp[29:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 720 0 1 {name=l114 lab=outp,rcp[28:0]}
+C {devices/lab_pin.sym} 2400 780 0 1 {name=l115 lab=rcp[28:0],vcm}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l116 lab=vss}
+T {Rc half 1.125 M} 2650 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 550 0 0 {name=RLn[23:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 520 0 1 {name=l117 lab=outn,rln[22:0]}
+C {devices/lab_pin.sym} 3200 580 0 1 {name=l118 lab=rln[22:0],vss}
+C {devices/lab_pin.sym} 3180 550 0 0 {name=l119 lab=vss}
+T {R_L 900 k} 3450 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 750 0 0 {name=Rcn[29:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 720 0 1 {name=l120 lab=outn,rcn[28:0]}
+C {devices/lab_pin.sym} 3200 780 0 1 {name=l121 lab=rcn[28:0],vcm}
+C {devices/lab_pin.sym} 3180 750 0 0 {name=l122 lab=vss}
+T {Rc half 1.125 M} 3450 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=Rsh0p[39:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 970 0 1 {name=l123 lab=outp,rsh0p[38:0]}
+C {devices/lab_pin.sym} 2400 1030 0 1 {name=l124 lab=rsh0p[38:0],sh0_p}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l125 lab=vss}
+T {3.00 M} 2650 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 1000 0 0 {name=Rsh0n[39:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 970 0 1 {name=l126 lab=outn,rsh0n[38:0]}
+C {devices/lab_pin.sym} 3200 1030 0 1 {name=l127 lab=rsh0n[38:0],sh0_n}
+C {devices/lab_pin.sym} 3180 1000 0 0 {name=l128 lab=vss}
+T {3.00 M} 3450 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1000 0 0 {name=Msh0 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 970 0 1 {name=l129 lab=sh0_p}
+C {devices/lab_pin.sym} 3980 1000 0 0 {name=l130 lab=sh_en0}
+C {devices/lab_pin.sym} 4020 1030 0 1 {name=l131 lab=sh0_n}
+C {devices/lab_pin.sym} 4020 1000 0 1 {name=l132 lab=vss}
+T {W 4 L 0.5 at the 0.9 V midpoint: 10.9 k
+at ss, 0 C, 1.62 V, 0.65 % of 1.69 M} 4070 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1250 0 0 {name=Rsh1p[29:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1220 0 1 {name=l133 lab=outp,rsh1p[28:0]}
+C {devices/lab_pin.sym} 2400 1280 0 1 {name=l134 lab=rsh1p[28:0],sh1_p}
+C {devices/lab_pin.sym} 2380 1250 0 0 {name=l135 lab=vss}
+T {2.25 M} 2650 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 1250 0 0 {name=Rsh1n[29:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 1220 0 1 {name=l136 lab=outn,rsh1n[28:0]}
+C {devices/lab_pin.sym} 3200 1280 0 1 {name=l137 lab=rsh1n[28:0],sh1_n}
+C {devices/lab_pin.sym} 3180 1250 0 0 {name=l138 lab=vss}
+T {2.25 M} 3450 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1250 0 0 {name=Msh1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1220 0 1 {name=l139 lab=sh1_p}
+C {devices/lab_pin.sym} 3980 1250 0 0 {name=l140 lab=sh_en1}
+C {devices/lab_pin.sym} 4020 1280 0 1 {name=l141 lab=sh1_n}
+C {devices/lab_pin.sym} 4020 1250 0 1 {name=l142 lab=vss}
+T {W 4 L 0.5 at the 0.9 V midpoint: 10.9 k
+at ss, 0 C, 1.62 V, 0.65 % of 1.69 M} 4070 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1500 0 0 {name=Rsh2p[21:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1470 0 1 {name=l143 lab=outp,rsh2p[20:0]}
+C {devices/lab_pin.sym} 2400 1530 0 1 {name=l144 lab=rsh2p[20:0],sh2_p}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l145 lab=vss}
+T {1.69 M, halves 22 and 23 units} 2650 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 1500 0 0 {name=Rsh2n[22:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 1470 0 1 {name=l146 lab=outn,rsh2n[21:0]}
+C {devices/lab_pin.sym} 3200 1530 0 1 {name=l147 lab=rsh2n[21:0],sh2_n}
+C {devices/lab_pin.sym} 3180 1500 0 0 {name=l148 lab=vss}
+T {1.69 M, halves 22 and 23 units} 3450 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1500 0 0 {name=Msh2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1470 0 1 {name=l149 lab=sh2_p}
+C {devices/lab_pin.sym} 3980 1500 0 0 {name=l150 lab=sh_en2}
+C {devices/lab_pin.sym} 4020 1530 0 1 {name=l151 lab=sh2_n}
+C {devices/lab_pin.sym} 4020 1500 0 1 {name=l152 lab=vss}
+T {W 4 L 0.5 at the 0.9 V midpoint: 10.9 k
+at ss, 0 C, 1.62 V, 0.65 % of 1.69 M} 4070 1460 0 0 0.2 0.2 {}
+T {CMFB steering: vcmfb to current through R_deg, mirrored into both sinks} 5000 -1350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 -1000 0 0 {name=Mvi W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5020 -1030 0 1 {name=l153 lab=steer_gate}
+C {devices/lab_pin.sym} 4980 -1000 0 0 {name=l154 lab=vcmfb}
+C {devices/lab_pin.sym} 5020 -970 0 1 {name=l155 lab=degen}
+C {devices/lab_pin.sym} 5020 -1000 0 1 {name=l156 lab=vss}
+T {W 2 L 8: Vgs 0.64 V at 0.5 uA, so vcmfb
+sits at 0.98 V to 1.18 V over the
+corners} 5070 -1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5000 -700 0 0 {name=Rdeg[23:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5000 -730 0 1 {name=l157 lab=degen,rdeg[22:0]}
+C {devices/lab_pin.sym} 5000 -670 0 1 {name=l158 lab=rdeg[22:0],vss}
+C {devices/lab_pin.sym} 4980 -700 0 0 {name=l159 lab=vss}
+T {R_deg 900 k, tracks R_L so vcmfb to
+output common mode is near 1} 5250 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5700 -1200 0 0 {name=Mpd W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -1170 0 1 {name=l160 lab=steer_gate}
+C {devices/lab_pin.sym} 5680 -1200 0 0 {name=l161 lab=steer_gate}
+C {devices/lab_pin.sym} 5720 -1230 0 1 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 5720 -1200 0 1 {name=l163 lab=vdd}
+T {W 8 L 8 at 0.5 uA} 5770 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6400 -1200 0 0 {name=Mpm W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 -1170 0 1 {name=l164 lab=steer_sink}
+C {devices/lab_pin.sym} 6380 -1200 0 0 {name=l165 lab=steer_gate}
+C {devices/lab_pin.sym} 6420 -1230 0 1 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 6420 -1200 0 1 {name=l167 lab=vdd}
+T {1:1} 6470 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 -900 0 0 {name=Mnd W=8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6420 -930 0 1 {name=l168 lab=steer_sink}
+C {devices/lab_pin.sym} 6380 -900 0 0 {name=l169 lab=steer_sink}
+C {devices/lab_pin.sym} 6420 -870 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 6420 -900 0 1 {name=l171 lab=vss}
+T {W 8 L 20, vbn density at 0.5 uA, drives
+Mstp and Mstn} 6470 -940 0 0 0.2 0.2 {}
+T {Wire estimates} 5000 -400 0 0 0.3 0.3 {}
+C {devices/capa.sym} 5000 -250 0 0 {name=Cw1 m=1 value=10f}
+C {devices/lab_pin.sym} 5000 -280 0 1 {name=l172 lab=xp}
+C {devices/lab_pin.sym} 5000 -220 0 1 {name=l173 lab=vdd}
+T {wire estimate} 5020 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5250 -250 0 0 {name=Cw2 m=1 value=10f}
+C {devices/lab_pin.sym} 5250 -280 0 1 {name=l174 lab=xn}
+C {devices/lab_pin.sym} 5250 -220 0 1 {name=l175 lab=vdd}
+T {wire estimate} 5270 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5500 -250 0 0 {name=Cw3 m=1 value=10f}
+C {devices/lab_pin.sym} 5500 -280 0 1 {name=l176 lab=g3p}
+C {devices/lab_pin.sym} 5500 -220 0 1 {name=l177 lab=vdd}
+T {wire estimate} 5520 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5750 -250 0 0 {name=Cw4 m=1 value=10f}
+C {devices/lab_pin.sym} 5750 -280 0 1 {name=l178 lab=g3n}
+C {devices/lab_pin.sym} 5750 -220 0 1 {name=l179 lab=vdd}
+T {wire estimate} 5770 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 6000 -250 0 0 {name=Cw5 m=1 value=20f}
+C {devices/lab_pin.sym} 6000 -280 0 1 {name=l180 lab=sp}
+C {devices/lab_pin.sym} 6000 -220 0 1 {name=l181 lab=vss}
+T {wire estimate} 6020 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 6250 -250 0 0 {name=Cw6 m=1 value=20f}
+C {devices/lab_pin.sym} 6250 -280 0 1 {name=l182 lab=sn}
+C {devices/lab_pin.sym} 6250 -220 0 1 {name=l183 lab=vss}
+T {wire estimate} 6270 -210 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5000 -50 0 0 {name=Cw7 m=1 value=30f}
+C {devices/lab_pin.sym} 5000 -80 0 1 {name=l184 lab=outp}
+C {devices/lab_pin.sym} 5000 -20 0 1 {name=l185 lab=vss}
+T {wire estimate} 5020 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5250 -50 0 0 {name=Cw8 m=1 value=30f}
+C {devices/lab_pin.sym} 5250 -80 0 1 {name=l186 lab=outn}
+C {devices/lab_pin.sym} 5250 -20 0 1 {name=l187 lab=vss}
+T {wire estimate} 5270 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5500 -50 0 0 {name=Cw9 m=1 value=20f}
+C {devices/lab_pin.sym} 5500 -80 0 1 {name=l188 lab=vcm}
+C {devices/lab_pin.sym} 5500 -20 0 1 {name=l189 lab=vss}
+T {wire estimate} 5520 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5750 -50 0 0 {name=Cw10 m=1 value=5f}
+C {devices/lab_pin.sym} 5750 -80 0 1 {name=l190 lab=steer_gate}
+C {devices/lab_pin.sym} 5750 -20 0 1 {name=l191 lab=vdd}
+T {wire estimate} 5770 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 6000 -50 0 0 {name=Cw11 m=1 value=5f}
+C {devices/lab_pin.sym} 6000 -80 0 1 {name=l192 lab=steer_sink}
+C {devices/lab_pin.sym} 6000 -20 0 1 {name=l193 lab=vss}
+T {wire estimate} 6020 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 6250 -50 0 0 {name=Cw12 m=1 value=5f}
+C {devices/lab_pin.sym} 6250 -80 0 1 {name=l194 lab=degen}
+C {devices/lab_pin.sym} 6250 -20 0 1 {name=l195 lab=vss}
+T {wire estimate} 6270 -10 0 0 0.15 0.15 {}

@@ -76,4 +76,6 @@ run or row that now covers the case.
        current is copied into both S nodes through cascoded NMOS mirrors that fit in
        0.3 V.
      - Project row s_node_resistance, rows gain_error and thd_min_gain at every
-       corner, and cmfb_phase_margin for the pole that the mirrors add.
+       corner, and cmfb_phase_margin for the pole that the mirrors add. With the
+       branch built, the resistance at S is 160 MΩ at worst (ff_0c_1v98) and the
+       steering covers 0.37 µA to 0.65 µA (``signoff run``, schematic).

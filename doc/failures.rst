@@ -28,3 +28,38 @@ Narrow devices fall in another model bin
    nfet_01v8_lvt by width. The tail only sets the input pair's gm, so it stays, with
    its real current noted. Mirrors that must be exact use fingers of the reference
    width.
+
+The kit's well diode gave a false operating point
+   With ``sky130_fd_pr__model__parasitic__diode_pw2dn`` from S to vdd as the junction of
+   M1's p-well, ``.op`` converged with X at 0.07 V and M3 pushing 13.7 µA into S. A
+   ``.dc`` sweep of the diode alone gave nonsense currents, so the model is unusable
+   here at any area. The junction is now a plain 0.42 pF capacitor on each S (the kit's
+   cj and cjsw at 1.2 V reverse bias over an estimated 26 µm by 54 µm well), labelled
+   as an estimate until the core is drawn and extracted.
+
+Gain read 0.21 dB low at every code and corner
+   About 0.05 dB came from the follower itself, since M1's gm·ro of about 170 shows up
+   as a loss in v_S/v_in, and 0.16 dB from the boost loop's impedance at S
+   (g_X/(gm1·gm3)) against the 100 kΩ setting. M3 and M7 went from W 32 L 16 to
+   W 64 L 8, which doubles gm3, and the R_S unit is 1 % short (8.25 kΩ) to centre
+   what remains. The gain testbench at tt then gave 0.067 dB of error.
+
+Resistance at S under 120 MΩ at the fast corners
+   With an L 1 cascode over the I2 sink the resistance at S was 73 MΩ to 101 MΩ at
+   ff_85c_1v62 and ff_0c_1v98. The cascode is now W 32 L 2, which gives 160 MΩ to
+   314 MΩ over the corners with the bottom Vds still at 0.18 V to 0.24 V.
+
+The steps testbench's last window fell outside its data
+   The window ``7m:9m`` parses as 0.009000000000000001 s, just past the last sample of a
+   transient that stops at 9 ms, so the measurement refused the window at every
+   corner. Window ends within a billionth of the record's span of its ends now snap to
+   them, and a test covers a window that ends at the last sample.
+
+The noise figure came from an unsettled operating point
+   At tt and ss_0c_1v62 the operating point of the noise testbench missed in Newton,
+   gmin and source stepping and ended in ngspice's transient fallback, which stopped
+   before the CMFB loop had settled. M3 then carried 1.17 µA instead of 1.00 µA, the
+   steering copy 0.66 µA instead of 0.50 µA, and the noise read 6.38 µVrms against
+   6.07 µVrms at tt. Every testbench now allows 500 Newton iterations and starts from
+   guesses near the settled point (``.options itl1=500`` and ``.nodeset`` lines in
+   ``benches/dut.spice``), after which gmin stepping finds that point at every corner.

@@ -13,14 +13,12 @@ option numdgt=12
 
 * result vectors live in the const plot, made before the first analysis
 let gains = vector(11)
-let m1_vds = vector(2)
-let ib_vsd = vector(2)
-let sink_vds = vector(2)
-let rs_node = vector(2)
-let m1_vds_n = vector(2)
-let ib_vsd_n = vector(2)
-let sink_vds_n = vector(2)
-let rs_node_n = vector(2)
+foreach half p n
+  let m1_vds_{$half} = vector(2)
+  let ib_vsd_{$half} = vector(2)
+  let sink_vds_{$half} = vector(2)
+  let rs_node_{$half} = vector(2)
+end
 
 * gain of each code through the pins, and its response for the datasheet
 foreach code 0 1 2 3 4 5 6 7 8 9 10
@@ -43,32 +41,20 @@ foreach side 0 1
   alterparam vdc = {0.2 - 0.4*$side}
   reset
   op
-  let const.m1_vds[$side] = v(xdut.xcore.xp) - v(xdut.xcore.sp)
-  let const.m1_vds_n[$side] = v(xdut.xcore.xn) - v(xdut.xcore.sn)
-  let const.ib_vsd[$side] = v(vdd) - v(xdut.xcore.xp)
-  let const.ib_vsd_n[$side] = v(vdd) - v(xdut.xcore.xn)
-  let const.sink_vds[$side] = v(xdut.xcore.sp) - v(xdut.xcore.dsinkp)
-  let const.sink_vds_n[$side] = v(xdut.xcore.sn) - v(xdut.xcore.dsinkn)
-
-  let g_bottom = @m.xdut.xcore.xm2p.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmstp.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let g_cascode = @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gm_cascode = @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2cp.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
-  let g_top = @m.xdut.xcore.xm3p.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let g_top_cascode = @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gm_top_cascode = @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3cp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
-  let const.rs_node[$side] = 1/(1/r_sink + 1/r_top)
-
-  let g_bottom = @m.xdut.xcore.xm2n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmstn.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let g_cascode = @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gm_cascode = @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2cn.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
-  let g_top = @m.xdut.xcore.xm3n.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let g_top_cascode = @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gm_top_cascode = @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3cn.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
-  let const.rs_node_n[$side] = 1/(1/r_sink + 1/r_top)
+  foreach half p n
+    let const.m1_vds_{$half}[$side] = v(xdut.xcore.x{$half}) - v(xdut.xcore.s{$half})
+    let const.ib_vsd_{$half}[$side] = v(vdd) - v(xdut.xcore.x{$half})
+    let const.sink_vds_{$half}[$side] = v(xdut.xcore.s{$half}) - v(xdut.xcore.dsink{$half})
+    let g_bottom = @m.xdut.xcore.xm2{$half}.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmst{$half}.msky130_fd_pr__nfet_01v8_lvt[gds]
+    let g_cascode = @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gds]
+    let gm_cascode = @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+    let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
+    let g_top = @m.xdut.xcore.xm3{$half}.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let g_top_cascode = @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let gm_top_cascode = @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+    let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
+    let const.rs_node_{$half}[$side] = 1/(1/r_sink + 1/r_top)
+  end
 end
 
 * figures
@@ -79,10 +65,10 @@ let steps = gains[1,10] - gains[0,9]
 let error_db = vecmax(error)
 let step_min_db = vecmin(steps)
 let step_max_db = vecmax(steps)
-let headroom_m1_vds_v = min(vecmin(m1_vds), vecmin(m1_vds_n))
-let headroom_ib_vsd_v = min(vecmin(ib_vsd), vecmin(ib_vsd_n))
-let headroom_sink_cascode_vds_v = min(vecmin(sink_vds), vecmin(sink_vds_n))
-let rs_node_mohm = min(vecmin(rs_node), vecmin(rs_node_n))/1e6
+let headroom_m1_vds_v = min(vecmin(m1_vds_p), vecmin(m1_vds_n))
+let headroom_ib_vsd_v = min(vecmin(ib_vsd_p), vecmin(ib_vsd_n))
+let headroom_sink_cascode_vds_v = min(vecmin(sink_vds_p), vecmin(sink_vds_n))
+let rs_node_mohm = min(vecmin(rs_node_p), vecmin(rs_node_n))/1e6
 print error_db step_min_db step_max_db
 print headroom_m1_vds_v headroom_ib_vsd_v headroom_sink_cascode_vds_v rs_node_mohm
 .endc

@@ -21,7 +21,6 @@ SYMBOLS = {
     "res": ("sky130_fd_pr/res_high_po.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
     "metal": ("sky130_fd_pr/res_generic_m1.sym", {"P": (0, -30), "M": (0, 30)}),
     "mim": ("sky130_fd_pr/cap_mim_m3_1.sym", {"c0": (0, -30), "c1": (0, 30)}),
-    "diode": ("sky130_fd_pr/diode.sym", {"d1": (0, -30), "d0": (0, 30)}),
     "wire": ("devices/capa.sym", {"p": (0, -30), "m": (0, 30)}),
 }
 
@@ -108,9 +107,8 @@ def draw():
                     {"P": x, "M": g3}, "loop break for the stability bench, g3 reaches gates only")
         sheet.mos("nfet", f"M1{side}", x0, -900, 200, 4, x, f"in{side}", s, s,
                   "W 200 L 4, 800 um2 against flicker noise; Vgs 0.33 V at 1 uA; own p-well, body on S", fingers=10)
-        # The kit's pw2dn diode carries a series resistance of 900e-12 ohm over its area, which
-        # wrecks the DC solution at S (ngspice settles on a false point 13 uA off balance).
-        # The junction is therefore a fixed capacitor at its reverse bias.
+        # With the kit's pw2dn diode here ngspice settles on a false operating point at S,
+        # 13 uA off balance, so the junction is a fixed capacitor at its reverse bias.
         sheet.place("wire", x0 + 700, -900, f"name=Cpw{side} m=1 value=0.42p", {"p": s, "m": "vdd"},
                     "p-well to deep n-well junction of M1, estimate: 1400 um2 and 160 um (26 x 54 um well), "
                     "kit pw2dn cj and cjsw at 1.2 V reverse")

@@ -188,7 +188,7 @@ T {Rz1 to Rz6: 6 units (0.42 M), above 1/gm of Mo at every corner, so the zero s
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=Cc model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -330 0 1 {name=l130 lab=zero}
 C {devices/lab_pin.sym} 2300 -270 0 1 {name=l131 lab=vcmfb}
-T {Cc: 48 x 48 um MIM, about 4.6 pF, puts the loop crossing at 15 kHz to 26 kHz with 79 degrees or more} 2340 -340 0 0 0.2 0.2 {}
+T {Cc: 48 x 48 um MIM, about 4.6 pF, puts the loop crossing at 15 kHz to 25 kHz with 77 degrees or more, with the core at every code and corner} 2340 -340 0 0 0.2 0.2 {}
 T {wire estimates} 0 680 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l132 lab=vcmfb}

@@ -92,7 +92,7 @@ make test   # builds, runs pytest and `signoff run` on each configuration in sig
 
 `make` prints the gain of every code, loaded through the decoder pins, from the
 whole circuit on transistors. `make test` is what CI runs (`.ci/run`, which also
-installs the packages). On this 8-core machine `.ci/run` took 99 s of wall time
+installs the packages). On this 8-core machine `.ci/run` took 92 s of wall time
 from a clean clone with an empty HOME.
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,

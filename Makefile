@@ -2,24 +2,34 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 export TMPDIR := /tmp
 
 CELLS := dewpa_core dewpa_cmfb dewpa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# blocks that a deck includes itself where a configuration does not list them
+SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
 
-.PHONY: all netlists decoder test plots clean
+.PHONY: all netlists decoder layout capm test plots clean
 
 all: netlists decoder
 	signoff sim signoff/dewpa.toml walk --corner tt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCKTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# The top as a real .subckt. lvs_netlist would do that too, but it writes the kit
+# symbols' LVS format, which drops the junction areas.
+build/xschem/subckt/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@
 
 decoder: build/decoder/dewpa_decoder.spice
 
@@ -30,14 +40,31 @@ build/decoder/dewpa_decoder.v: rtl/dewpa_decoder.sv scripts/synth_decoder.tcl
 build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder_spice.py
 	$(PYTHON) scripts/decoder_spice.py $< $@
 
-test: netlists decoder
+# core layout; Magic writes the GDS, never committed
+layout: build/layout/dewpa_core.gds
+
+build/layout/dewpa_core.gds: layout/dewpa_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dewpa_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -E '^dewpa_core:' build/layout/magic.log
+	@test -s $@
+
+# capm.10, which the sign-off DRC deck does not carry
+capm: layout
+	$(PYTHON) scripts/check_capm.py build/layout/dewpa_core.gds
+
+test: netlists decoder layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) capm
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # datasheet plots in doc/, from runs at typical
-plots: netlists decoder
+plots: netlists decoder layout
 	signoff sim signoff/dewpa.toml gain walk --corner tt --out build/plots
 	$(PYTHON) scripts/plot_results.py --gain-run build/plots/spec/gain/tt --walk-run build/plots/spec/walk/tt --out doc
+	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_core.gds --out doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Dewpa gain at 1 kHz over the eleven codes, with headroom and resistance at S
+Dewpa gain at 1 kHz over the eleven codes, with headroom
 .include dut.spice
 .include supplies.spice
 .include static_code.spice
@@ -17,7 +17,6 @@ foreach half p n
   let m1_vds_{$half} = vector(2)
   let ib_vsd_{$half} = vector(2)
   let sink_vds_{$half} = vector(2)
-  let rs_node_{$half} = vector(2)
 end
 
 * gain of each code through the pins, and its response for the datasheet
@@ -33,9 +32,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
   wrdata response_{$code}.txt response
 end
 
-* headroom and resistance at S at both crests of the -5 dB THD point (0.2 V differential
-* input). The resistance is that of the cascoded branches into S, from their small-signal
-* parameters: the I2 sink with its steering copy, and M3 under M3c.
+* headroom at both crests of the -5 dB THD point (0.2 V differential input), from nets
+* alone so that it holds on the extracted core
 alterparam code = 0
 foreach side 0 1
   alterparam vdc = {0.2 - 0.4*$side}
@@ -45,15 +43,6 @@ foreach side 0 1
     let const.m1_vds_{$half}[$side] = v(xdut.xcore.x{$half}) - v(xdut.xcore.s{$half})
     let const.ib_vsd_{$half}[$side] = v(vdd) - v(xdut.xcore.x{$half})
     let const.sink_vds_{$half}[$side] = v(xdut.xcore.s{$half}) - v(xdut.xcore.dsink{$half})
-    let g_bottom = @m.xdut.xcore.xm2{$half}.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xmst{$half}.msky130_fd_pr__nfet_01v8_lvt[gds]
-    let g_cascode = @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gds]
-    let gm_cascode = @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xm2c{$half}.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-    let r_sink = (1 + gm_cascode/g_cascode)/g_bottom + 1/g_cascode
-    let g_top = @m.xdut.xcore.xm3{$half}.msky130_fd_pr__pfet_01v8_lvt[gds]
-    let g_top_cascode = @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gds]
-    let gm_top_cascode = @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xcore.xm3c{$half}.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-    let r_top = (1 + gm_top_cascode/g_top_cascode)/g_top + 1/g_top_cascode
-    let const.rs_node_{$half}[$side] = 1/(1/r_sink + 1/r_top)
   end
 end
 
@@ -68,8 +57,7 @@ let step_max_db = vecmax(steps)
 let headroom_m1_vds_v = min(vecmin(m1_vds_p), vecmin(m1_vds_n))
 let headroom_ib_vsd_v = min(vecmin(ib_vsd_p), vecmin(ib_vsd_n))
 let headroom_sink_cascode_vds_v = min(vecmin(sink_vds_p), vecmin(sink_vds_n))
-let rs_node_mohm = min(vecmin(rs_node_p), vecmin(rs_node_n))/1e6
 print error_db step_min_db step_max_db
-print headroom_m1_vds_v headroom_ib_vsd_v headroom_sink_cascode_vds_v rs_node_mohm
+print headroom_m1_vds_v headroom_ib_vsd_v headroom_sink_cascode_vds_v
 .endc
 .end

@@ -4,6 +4,13 @@ Dewpa loop gains by double injection: the CMFB loop and both boost loops
 .include static_code.spice
 vd vd 0 dc 0
 
+* Magic gives M1's isolated p-well only its area capacitance to the deep n-well, about
+* 0.13 pF, where the kit's junction is nearer 0.33 pF. A stated run sets cwell to hold
+* the boost margin against the larger value. Every signed-off run keeps it at zero.
+.param cwell=0
+cwellp xdut.xcore.sp vdd {cwell}
+cwelln xdut.xcore.sn vdd {cwell}
+
 * Each loop is broken by a short metal1 resistor into a gate. A floating source across it
 * is the voltage injection and a source from ground into the gate side the current
 * injection. All stay at zero until their own run.

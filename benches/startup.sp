@@ -9,12 +9,12 @@ vref vocm 0 pwl(0 0 {tramp} 0.9)
 vcmin cmin 0 pwl(0 0 {tramp} 0.9)
 
 * code 10 on the pins, but reset holds the latches at code 0 and gain_load stays low
-vcode3 code3 0 pwl(0 0 {tramp} {vdd})
-vcode2 code2 0 0
-vcode1 code1 0 pwl(0 0 {tramp} {vdd})
-vcode0 code0 0 0
-vload load 0 0
-vrstn rstn 0 pwl(0 0 {tramp + 200u} 0 {tramp + 200.1u} {vdd})
+vcode3 code3_in 0 pwl(0 0 {tramp} {vdd})
+vcode2 code2_in 0 0
+vcode1 code1_in 0 pwl(0 0 {tramp} {vdd})
+vcode0 code0_in 0 0
+vload load_in 0 0
+vrstn rstn_in 0 pwl(0 0 {tramp + 200u} 0 {tramp + 200.1u} {vdd})
 
 vd vd 0 dc 0 sin(0 50m 1k 1m)
 

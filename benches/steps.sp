@@ -5,12 +5,12 @@ Dewpa whole circuit from reset, then codes 10 and 5
 * reset holds code 0 for the first segment although code 10 is on the pins,
 * then code 10 and code 5 are each latched by a gain_load pulse
 .param tseg=3m tedge=100n
-vrstn rstn 0 pwl(0 0 {tseg} 0 {tseg + tedge} {vdd})
-vcode3 code3 0 pwl(0 {vdd} {2*tseg + 20u} {vdd} {2*tseg + 20u + tedge} 0)
-vcode2 code2 0 pwl(0 0 {2*tseg + 20u} 0 {2*tseg + 20u + tedge} {vdd})
-vcode1 code1 0 pwl(0 {vdd} {2*tseg + 20u} {vdd} {2*tseg + 20u + tedge} 0)
-vcode0 code0 0 pwl(0 0 {2*tseg + 20u} 0 {2*tseg + 20u + tedge} {vdd})
-vload load 0 pulse(0 {vdd} {tseg + 40u} {tedge} {tedge} 20u {tseg})
+vrstn rstn_in 0 pwl(0 0 {tseg} 0 {tseg + tedge} {vdd})
+vcode3 code3_in 0 pwl(0 {vdd} {2*tseg + 20u} {vdd} {2*tseg + 20u + tedge} 0)
+vcode2 code2_in 0 pwl(0 0 {2*tseg + 20u} 0 {2*tseg + 20u + tedge} {vdd})
+vcode1 code1_in 0 pwl(0 {vdd} {2*tseg + 20u} {vdd} {2*tseg + 20u + tedge} 0)
+vcode0 code0_in 0 pwl(0 0 {2*tseg + 20u} 0 {2*tseg + 20u + tedge} {vdd})
+vload load_in 0 pulse(0 {vdd} {tseg + 40u} {tedge} {tedge} 20u {tseg})
 
 vd vd 0 dc 0 sin(0 20m 1k)
 

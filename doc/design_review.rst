@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was read against the specification before any circuit was drawn, and each
-fault was worked through as a concrete case at its worst corner. The table keeps the
-result. Every fix is in the circuit, and no limit was eased. The last column names the
-run or row that now covers the case.
+fault was worked through as a concrete case at its worst corner. The layout plan was
+read the same way later (DR-8). The table keeps the result. Every fix is in the
+circuit, or for DR-8 in the benches, and no limit was eased. The last column names
+the run or row that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,8 @@ run or row that now covers the case.
      - I2, M3 and M7 are cascoded, with M3c and M7c on one gate. The resistance at S
        must exceed 120 MΩ.
      - Rows gain_error and step_min at every corner, and the project's row
-       s_node_resistance (gain bench, both crests of the -5 dB point).
+       s_node_resistance (s_node bench in ``signoff/schematic_only.toml``, both
+       crests of the -5 dB point).
    * - DR-3
      - res_high_po is highest at the high corner and 85 C (+17.5 %) and lowest at the
        low corner and 0 C (-15 %). The first corner set never ran fast and hot at
@@ -41,8 +43,11 @@ run or row that now covers the case.
      - serious
      - Five corners: tt, ss_0c_1v62 and ss_85c_1v62 with passives high, ff_85c_1v62
        and ff_0c_1v98 with passives low.
-     - The locked corner set. The crossings ss with passives low and ff with passives
-       high are still to be run once outside CI (listed in signoff/pending).
+     - The locked corner set, and the crossings ss with passives low and ff with
+       passives high, run once outside CI (``doc/corner_crossings.rst``, schematic).
+       Every row of the specification holds there. The project's row
+       s_node_resistance misses with slow transistors, low passives and 0 C
+       (112.6 MΩ), so the crossings stay listed in signoff/pending.
    * - DR-4
      - Steering I2 at S with an undegenerated device gives the CMFB loop an outside
        gain of 7 to 12 and a crossing beyond the output pole (38 to 48 degrees).
@@ -79,3 +84,22 @@ run or row that now covers the case.
        corner, and cmfb_phase_margin for the pole that the mirrors add. With the
        branch built, the resistance at S is 160 MΩ at worst (ff_0c_1v98) and the
        steering covers 0.37 µA to 0.65 µA (``signoff run``, schematic).
+   * - DR-8
+     - The gain bench computed the resistance at S from ``@m`` parameters of named
+       devices. Extraction renumbers devices and splits the common-centroid and
+       interdigitated groups into fingers, so on the extracted core those lines would
+       void the run and leave every row of the gain bench unmeasured, core_gain_error
+       included.
+     - serious
+     - Benches read nets only. The gain bench keeps its headroom printouts, which read
+       node voltages. The resistance at S moved to its own deck
+       (``benches/s_node.sp``) in ``signoff/schematic_only.toml``, which simulates the
+       core from its schematic and never from a layout. Extraction adds capacitance
+       only, so the resistance at DC is the same there.
+     - Rows gain_error, step_min, step_max and their mismatch rows in
+       ``signoff/dewpa.toml``, and core_gain_error in ``signoff/core.toml``, on the
+       extracted core once it is drawn (``signoff run signoff/core.toml`` on the
+       schematic until then: 0.136 dB at worst, ff_85c_1v62). Row s_node_resistance
+       in ``signoff run signoff/schematic_only.toml`` at every corner (160 MΩ at
+       worst, ff_0c_1v98, schematic), and its planted fault sink_cascode_on_vbn,
+       which drops it to 10.5 MΩ.

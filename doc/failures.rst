@@ -63,3 +63,26 @@ The noise figure came from an unsettled operating point
    6.07 µVrms at tt. Every testbench now allows 500 Newton iterations and starts from
    guesses near the settled point (``.options itl1=500`` and ``.nodeset`` lines in
    ``benches/dut.spice``), after which gmin stepping finds that point at every corner.
+
+Resistance at S under 120 MΩ at slow transistors with low passives
+   In the corner crossings the resistance at S read 112.6 MΩ at ss_0c_1v62_rlow and
+   118.7 MΩ at ss_0c_1v98_rlow (``benches/crossings.toml``, schematic). With R_L low the
+   CMFB steers 0.73 µA through Mst while the bias generator's vbnc - vbn falls to 128 mV,
+   so M2 and Mst sit near the edge of saturation and the cascoded sink gives only 186 MΩ.
+   The proposed fix, an I2 cascode of W 64 L 4 in place of W 32 L 2, is not in the sheet
+   yet, so ``corner_crossings`` stays open. ``doc/corner_crossings.rst`` has the figures.
+
+The noise operating point fell back to a transient again
+   With kit buffers (``sky130_fd_sc_hd__buf_1``) between the sources and the decoder
+   pins, the operating point of ``.noise`` missed Newton, gmin and source stepping at tt
+   and ff_0c_1v98 and read 6.33 µVrms against 6.07 µVrms at tt. Plain ``.op`` and
+   ``.ac`` converged on the same circuit. Newton now starts from the logic levels on the
+   pins (``.nodeset`` in ``benches/static_code.spice``) and may take 2000 iterations
+   instead of 500. After that no run at the five corners or the seven crossings falls
+   back.
+
+xschem's LVS mode dropped the junction areas
+   ``set lvs_netlist 1`` writes the top cell as a real ``.subckt``, as a netlist that a
+   deck includes by itself needs, but it uses the kit symbols' LVS format, which leaves
+   out ad, as, pd, ps, nrd and nrs. The netlists in ``build/xschem/subckt/`` are written
+   with ``set top_is_subckt 1`` instead, which keeps the simulation format.

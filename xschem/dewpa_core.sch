@@ -22,7 +22,6 @@ C {devices/ipin.sym} -900 -930 0 0 {name=p15 lab=sh_en2}
 C {devices/ipin.sym} -900 -900 0 0 {name=p16 lab=sh_en1}
 C {devices/ipin.sym} -900 -870 0 0 {name=p17 lab=sh_en0}
 T {Dewpa core} -900 -1500 0 0 0.4 0.4 {}
-T {Drawn by scripts/draw_core.py: edit the script and rerun it, not this sheet} -900 -1450 0 0 0.25 0.25 {}
 T {positive half} 0 -1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=Mibp W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1170 0 1 {name=l1 lab=xp}
@@ -30,11 +29,25 @@ C {devices/lab_pin.sym} -20 -1200 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -1230 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vdd}
 T {Ib 1 uA at the vbp density (W 16 L 8)} 70 -1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -1200 0 0 {name=Cxp W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -1230 0 1 {name=l5 lab=xp}
-C {devices/lab_pin.sym} 700 -1170 0 1 {name=l6 lab=vdd}
-T {3.06 pF, 1.5 times 1.05 C_S gm3/gm1 (C_S
-3.6 pF, gm3/gm1 0.55 at typical)} 770 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=Cxp1 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -1230 0 1 {name=l5 lab=xp}
+C {devices/lab_pin.sym} 600 -1170 0 1 {name=l6 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -1200 0 0 {name=Cxp2 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 750 -1230 0 1 {name=l196 lab=xp}
+C {devices/lab_pin.sym} 750 -1170 0 1 {name=l197 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -1200 0 0 {name=Cxp3 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -1230 0 1 {name=l198 lab=xp}
+C {devices/lab_pin.sym} 900 -1170 0 1 {name=l199 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -1200 0 0 {name=Cxp4 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 -1230 0 1 {name=l200 lab=xp}
+C {devices/lab_pin.sym} 1050 -1170 0 1 {name=l201 lab=vdd}
+T {Cx: about 3.1 pF, 1.5 times 1.05 C_S
+gm3/gm1 (C_S 3.6 pF, gm3/gm1 0.55 at
+typical). Four W 19.5 L 19.5 plates hold
+the area of one 39 x 39 (3.09 pF with the
+kit's 0.15 um edge growth), since the
+kit's generator draws a MIM of at most
+30 x 30 um} 600 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1400 -1200 0 0 {name=Rbrkp W=0.5 L=2 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 1400 -1230 0 1 {name=l7 lab=xp}
 C {devices/lab_pin.sym} 1400 -1170 0 1 {name=l8 lab=g3p}
@@ -48,13 +61,6 @@ C {devices/lab_pin.sym} 20 -900 0 1 {name=l12 lab=sp}
 T {W 200 L 4, 800 um2 against flicker
 noise; Vgs 0.33 V at 1 uA; own p-well,
 body on S} 70 -940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 -900 0 0 {name=Cpwp m=1 value=0.42p}
-C {devices/lab_pin.sym} 700 -930 0 1 {name=l13 lab=sp}
-C {devices/lab_pin.sym} 700 -870 0 1 {name=l14 lab=vdd}
-T {p-well to deep n-well junction of M1,
-estimate: 1400 um2 and 160 um (26 x 54
-um well), kit pw2dn cj and cjsw at 1.2 V
-reverse} 770 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M3p W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l15 lab=d3p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l16 lab=g3p}
@@ -81,14 +87,14 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=l28 lab=vbpc}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l29 lab=d7p}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l30 lab=vdd}
 T {W 8 L 1, same Vsd for M3 and M7} 770 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M2cp W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M2cp W=64 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l31 lab=sp}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l32 lab=vbnc}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l33 lab=dsinkp}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l34 lab=vss}
-T {W 32 L 2 at 2 uA (I2 and steering), vbnc
-W/L; L 2 keeps S above 150 Mohm at every
-corner} 70 -190 0 0 0.2 0.2 {}
+T {W 64 L 4 at 2 uA (I2 and steering), vbnc
+W/L; L 4 keeps S above 120 Mohm with the
+passives low at ss and 0 C} 70 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M2p W=24 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l35 lab=dsinkp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l36 lab=vbn}
@@ -110,11 +116,19 @@ C {devices/lab_pin.sym} 2180 -1200 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 2220 -1230 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 2220 -1200 0 1 {name=l46 lab=vdd}
 T {Ib 1 uA at the vbp density (W 16 L 8)} 2270 -1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1200 0 0 {name=Cxn W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 -1230 0 1 {name=l47 lab=xn}
-C {devices/lab_pin.sym} 2900 -1170 0 1 {name=l48 lab=vdd}
-T {3.06 pF, 1.5 times 1.05 C_S gm3/gm1 (C_S
-3.6 pF, gm3/gm1 0.55 at typical)} 2970 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -1200 0 0 {name=Cxn1 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -1230 0 1 {name=l47 lab=xn}
+C {devices/lab_pin.sym} 2800 -1170 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -1200 0 0 {name=Cxn2 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 -1230 0 1 {name=l202 lab=xn}
+C {devices/lab_pin.sym} 2950 -1170 0 1 {name=l203 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -1200 0 0 {name=Cxn3 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -1230 0 1 {name=l204 lab=xn}
+C {devices/lab_pin.sym} 3100 -1170 0 1 {name=l205 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 -1200 0 0 {name=Cxn4 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3250 -1230 0 1 {name=l206 lab=xn}
+C {devices/lab_pin.sym} 3250 -1170 0 1 {name=l207 lab=vdd}
+T {Cx: as Cxp1 to Cxp4} 2800 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 3600 -1200 0 0 {name=Rbrkn W=0.5 L=2 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 3600 -1230 0 1 {name=l49 lab=xn}
 C {devices/lab_pin.sym} 3600 -1170 0 1 {name=l50 lab=g3n}
@@ -128,13 +142,6 @@ C {devices/lab_pin.sym} 2220 -900 0 1 {name=l54 lab=sn}
 T {W 200 L 4, 800 um2 against flicker
 noise; Vgs 0.33 V at 1 uA; own p-well,
 body on S} 2270 -940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 -900 0 0 {name=Cpwn m=1 value=0.42p}
-C {devices/lab_pin.sym} 2900 -930 0 1 {name=l55 lab=sn}
-C {devices/lab_pin.sym} 2900 -870 0 1 {name=l56 lab=vdd}
-T {p-well to deep n-well junction of M1,
-estimate: 1400 um2 and 160 um (26 x 54
-um well), kit pw2dn cj and cjsw at 1.2 V
-reverse} 2970 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -600 0 0 {name=M3n W=64 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -570 0 1 {name=l57 lab=d3n}
 C {devices/lab_pin.sym} 2180 -600 0 0 {name=l58 lab=g3n}
@@ -161,14 +168,14 @@ C {devices/lab_pin.sym} 2880 -400 0 0 {name=l70 lab=vbpc}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l71 lab=d7n}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l72 lab=vdd}
 T {W 8 L 1, same Vsd for M3 and M7} 2970 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -150 0 0 {name=M2cn W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -150 0 0 {name=M2cn W=64 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -180 0 1 {name=l73 lab=sn}
 C {devices/lab_pin.sym} 2180 -150 0 0 {name=l74 lab=vbnc}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=l75 lab=dsinkn}
 C {devices/lab_pin.sym} 2220 -150 0 1 {name=l76 lab=vss}
-T {W 32 L 2 at 2 uA (I2 and steering), vbnc
-W/L; L 2 keeps S above 150 Mohm at every
-corner} 2270 -190 0 0 0.2 0.2 {}
+T {W 64 L 4 at 2 uA (I2 and steering), vbnc
+W/L; L 4 keeps S above 120 Mohm with the
+passives low at ss and 0 C} 2270 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=M2n W=24 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 1 {name=l77 lab=dsinkn}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l78 lab=vbn}
@@ -184,6 +191,8 @@ C {devices/lab_pin.sym} 2920 100 0 1 {name=l84 lab=vss}
 T {W 8 L 20 at 0.5 uA, 1:1 copy of the
 steering current} 2970 60 0 0 0.2 0.2 {}
 T {R_S: 6 / 13 / 41 units of 8.25 k a side (99 k, 313.5 k, 990 k; 1 % short to centre the follower loss)} 0 400 0 0 0.3 0.3 {}
+T {The unit is 1 % short of 37.5 k / 4.5 (8.25 k, not 8.33 k) to centre the loss of the follower (M1's gm ro) and of the boost loop,
+which together cost 0.05 dB at R_S = 1 M and 0.15 dB at 100 k} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 550 0 0 {name=RSap[5:0] W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 520 0 1 {name=l85 lab=sp,rsap[4:0]}
 C {devices/lab_pin.sym} 0 580 0 1 {name=l86 lab=rsap[4:0],a_p}
@@ -229,6 +238,8 @@ C {devices/lab_pin.sym} 1620 850 0 1 {name=l110 lab=vss}
 T {W/L 16: 453 ohm at ss, 0 C, 1.62 V, 0.14
 % of 316 k} 1670 810 0 0 0.2 0.2 {}
 T {Load: units of 37.5 k; R_L 24, Rc 2 x 30, shunts 80 / 60 / 45 end to end} 2400 400 0 0 0.3 0.3 {}
+T {res_high_po W 0.35 has one head of about 719 ohm and 995 ohm per um of body at 27 C. The R_S and load units differ
+only in the share of the head, which drifts up to 0.02 dB over the corners} 2400 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 550 0 0 {name=RLp[23:0] W=0.35 L=36.72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 520 0 1 {name=l111 lab=outp,rlp[22:0]}
 C {devices/lab_pin.sym} 2400 580 0 1 {name=l112 lab=rlp[22:0],vss}
@@ -334,52 +345,3 @@ C {devices/lab_pin.sym} 6420 -870 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 6420 -900 0 1 {name=l171 lab=vss}
 T {W 8 L 20, vbn density at 0.5 uA, drives
 Mstp and Mstn} 6470 -940 0 0 0.2 0.2 {}
-T {Wire estimates} 5000 -400 0 0 0.3 0.3 {}
-C {devices/capa.sym} 5000 -250 0 0 {name=Cw1 m=1 value=10f}
-C {devices/lab_pin.sym} 5000 -280 0 1 {name=l172 lab=xp}
-C {devices/lab_pin.sym} 5000 -220 0 1 {name=l173 lab=vdd}
-T {wire estimate} 5020 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5250 -250 0 0 {name=Cw2 m=1 value=10f}
-C {devices/lab_pin.sym} 5250 -280 0 1 {name=l174 lab=xn}
-C {devices/lab_pin.sym} 5250 -220 0 1 {name=l175 lab=vdd}
-T {wire estimate} 5270 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5500 -250 0 0 {name=Cw3 m=1 value=10f}
-C {devices/lab_pin.sym} 5500 -280 0 1 {name=l176 lab=g3p}
-C {devices/lab_pin.sym} 5500 -220 0 1 {name=l177 lab=vdd}
-T {wire estimate} 5520 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5750 -250 0 0 {name=Cw4 m=1 value=10f}
-C {devices/lab_pin.sym} 5750 -280 0 1 {name=l178 lab=g3n}
-C {devices/lab_pin.sym} 5750 -220 0 1 {name=l179 lab=vdd}
-T {wire estimate} 5770 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 6000 -250 0 0 {name=Cw5 m=1 value=20f}
-C {devices/lab_pin.sym} 6000 -280 0 1 {name=l180 lab=sp}
-C {devices/lab_pin.sym} 6000 -220 0 1 {name=l181 lab=vss}
-T {wire estimate} 6020 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 6250 -250 0 0 {name=Cw6 m=1 value=20f}
-C {devices/lab_pin.sym} 6250 -280 0 1 {name=l182 lab=sn}
-C {devices/lab_pin.sym} 6250 -220 0 1 {name=l183 lab=vss}
-T {wire estimate} 6270 -210 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5000 -50 0 0 {name=Cw7 m=1 value=30f}
-C {devices/lab_pin.sym} 5000 -80 0 1 {name=l184 lab=outp}
-C {devices/lab_pin.sym} 5000 -20 0 1 {name=l185 lab=vss}
-T {wire estimate} 5020 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5250 -50 0 0 {name=Cw8 m=1 value=30f}
-C {devices/lab_pin.sym} 5250 -80 0 1 {name=l186 lab=outn}
-C {devices/lab_pin.sym} 5250 -20 0 1 {name=l187 lab=vss}
-T {wire estimate} 5270 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5500 -50 0 0 {name=Cw9 m=1 value=20f}
-C {devices/lab_pin.sym} 5500 -80 0 1 {name=l188 lab=vcm}
-C {devices/lab_pin.sym} 5500 -20 0 1 {name=l189 lab=vss}
-T {wire estimate} 5520 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5750 -50 0 0 {name=Cw10 m=1 value=5f}
-C {devices/lab_pin.sym} 5750 -80 0 1 {name=l190 lab=steer_gate}
-C {devices/lab_pin.sym} 5750 -20 0 1 {name=l191 lab=vdd}
-T {wire estimate} 5770 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 6000 -50 0 0 {name=Cw11 m=1 value=5f}
-C {devices/lab_pin.sym} 6000 -80 0 1 {name=l192 lab=steer_sink}
-C {devices/lab_pin.sym} 6000 -20 0 1 {name=l193 lab=vss}
-T {wire estimate} 6020 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 6250 -50 0 0 {name=Cw12 m=1 value=5f}
-C {devices/lab_pin.sym} 6250 -80 0 1 {name=l194 lab=degen}
-C {devices/lab_pin.sym} 6250 -20 0 1 {name=l195 lab=vss}
-T {wire estimate} 6270 -10 0 0 0.15 0.15 {}

@@ -29,25 +29,27 @@ is copied 1:1 into resistive loads, and every gain is a ratio of poly resistors.
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, resistors and capacitors,
-with estimated wire loads) and was printed by `signoff run signoff/dewpa.toml`, whose
-benches are in `benches/`. "Worst" is the worst of the five corners (tt, ss_0c_1v62,
-ss_85c_1v62, ff_85c_1v62, ff_0c_1v98), or of 16 fixed-seed mismatch samples where the
-row says so. The core is not drawn yet, so no figure is from an extracted layout, and
-the behavioural model is not built.
+Every figure below comes from the schematic (kit transistors, resistors and capacitors)
+and was printed by `signoff run signoff/dewpa.toml`, whose benches are in `benches/`,
+except the resistance at S, which `signoff run signoff/schematic_only.toml` prints.
+"Worst" is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62,
+ff_0c_1v98), or of 16 fixed-seed mismatch samples where the row says so. The bias and
+CMFB sheets carry estimated wire loads. The core's sheet carries none, nor the p-well
+junction of M1, because its extraction will supply them. The core is not drawn yet, so
+no figure is from an extracted layout, and the behavioural model is not built.
 
 | Figure | Specification | tt | Worst | Where | Bench |
 |---|---|---|---|---|---|
 | gain error, eleven codes at 1 kHz | ±0.5 dB | 0.066 dB | 0.136 dB | ff_85c_1v62 | gain |
-| gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.148 dB | tt, 16 samples | gain |
-| smallest and largest step | 2.2 dB to 2.8 dB | 2.460 dB, 2.496 dB | 2.413 dB, 2.531 dB | tt mismatch | gain |
-| resistance at S (own row, DR-2) | at least 120 MΩ | 230 MΩ | 160 MΩ | ff_0c_1v98 | gain |
-| -3 dB bandwidth at +20 dB | at least 50 kHz | 181 kHz | 145 kHz | ss_85c_1v62 | bandwidth |
+| gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.164 dB | tt, 16 samples | gain |
+| smallest and largest step | 2.2 dB to 2.8 dB | 2.460 dB, 2.496 dB | 2.414 dB, 2.552 dB | tt mismatch | gain |
+| resistance at S (own row, DR-2) | at least 120 MΩ | 230 MΩ | 160 MΩ | ff_0c_1v98 | s_node |
+| -3 dB bandwidth at +20 dB | at least 50 kHz | 182 kHz | 145 kHz | ss_85c_1v62 | bandwidth |
 | input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.07 µVrms | 6.65 µVrms | ss_85c_1v62 | noise |
 | THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.5 dBc | -78.1 dBc | ff_85c_1v62 | thd_high |
 | THD, -5 dB, 400 mVpp in | at most -46 dBc | -94.3 dBc | -85.8 dBc | ff_85c_1v62 | thd_low |
-| CMFB phase margin, every code | at least 55° | 80.8° | 76.7° | ff_85c_1v62, code 7 | stability |
-| boost phase margin, every code | at least 45° | 70.1° | 67.4° | ff_0c_1v98, code 0 | stability |
+| CMFB phase margin, every code | at least 55° | 81.1° | 77.1° | ff_85c_1v62, code 7 | stability |
+| boost phase margin, every code | at least 45° | 72.0° | 69.4° | ff_0c_1v98, code 0 | stability |
 | output common mode after a supply ramp | within 20 mV | 0.16 mV | 0.22 mV | ff_85c_1v62 | startup |
 | gain at the reset code after a supply ramp | ±0.5 dB | 0.034 dB | 0.054 dB | ss_85c_1v62 | startup |
 | supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.78 µA | | tt only | supply |
@@ -64,9 +66,12 @@ from the gain and walk benches at tt, on the schematic.
 ![Walk through the codes](doc/walk.png)
 
 Still open, and listed in `signoff/pending`: the core's layout and its extracted
-figures, the Verilog-A model and its agreement row, the decoder's self-checking
-testbench, reset test and OpenROAD flow, the planted faults in the model, layout and
-logic, and the corner crossings run outside CI.
+figures (`signoff/core.toml` holds the core alone to the specification's gain row), the
+Verilog-A model and its agreement row, the decoder's self-checking testbench, reset
+test and OpenROAD flow, and the planted faults in the model, layout and logic. The
+corner crossings were run once outside CI (`doc/corner_crossings.rst`). Every row of
+the specification holds there, but the resistance at S falls to 112.6 MΩ with slow
+transistors, low passives and 0 C, and its fix is not applied yet.
 
 ## Ports
 
@@ -111,8 +116,8 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
 | `scripts/` | decoder synthesis and its SPICE netlist generator |
-| `benches/` | ngspice testbenches, one for each row of the specification |
+| `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `measure/` | THD, gain from sine fits, and phase margin from double injection |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design failures |
-| `tests/` | pytest tests of the measurement code, with their cases |
+| `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
+| `doc/` | design review, design failures, corner crossings |
+| `tests/` | pytest tests of the measurement code, with their cases, and the planted faults |

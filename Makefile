@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # blocks that a deck includes itself where a configuration does not list them
 SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
 
-.PHONY: all netlists decoder layout capm test plots clean
+.PHONY: all netlists decoder layout capm wiring junction test plots clean
 
 all: netlists decoder
 	signoff sim signoff/dewpa.toml walk --corner tt
@@ -55,9 +55,18 @@ build/layout/dewpa_core.gds: layout/dewpa_core.tcl
 capm: layout
 	$(PYTHON) scripts/check_capm.py build/layout/dewpa_core.gds
 
+# wiring on each output beside its 1 pF, at most 100 fF (kit resistor capacitance aside)
+wiring: layout netlists
+	signoff extract signoff/core.toml dewpa_core
+	$(PYTHON) scripts/net_capacitance.py build/extracted/dewpa_core.spice --net outp --net outn --max-ff 100
+
+# boost margin with the kit's p-well junction added to Magic's, at its lowest point
+junction: layout netlists decoder
+	signoff sim signoff/dewpa.toml stability --corner ff_0c_1v98 --at cwell=0.42p --out build/junction
+
 test: netlists decoder layout
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) capm
+	$(MAKE) capm wiring
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 # datasheet plots in doc/, from runs at typical

@@ -3,9 +3,10 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and each
 fault was worked through as a concrete case at its worst corner. The layout plan was
-read the same way later (DR-8). The table keeps the result. Every fix is in the
-circuit, or for DR-8 in the benches, and no limit was eased. The last column names
-the run or row that now covers the case.
+read the same way later (DR-8 to DR-12), and the cases that drawing the core and
+running the corner crossings raised follow them (DR-13 to DR-15). The table keeps the
+result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
+The last column names the run or row that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +45,8 @@ the run or row that now covers the case.
      - Five corners: tt, ss_0c_1v62 and ss_85c_1v62 with passives high, ff_85c_1v62
        and ff_0c_1v98 with passives low.
      - The locked corner set, and the crossings ss with passives low and ff with
-       passives high, run once outside CI (``doc/corner_crossings.rst``, schematic).
-       Every row of the specification holds there. The project's row
-       s_node_resistance misses with slow transistors, low passives and 0 C
-       (112.6 MΩ), so the crossings stay listed in signoff/pending.
+       passives high, run once outside CI on the schematic and again with the core
+       extracted (``doc/corner_crossings.rst``). Every row holds there since DR-15.
    * - DR-4
      - Steering I2 at S with an undegenerated device gives the CMFB loop an outside
        gain of 7 to 12 and a crossing beyond the output pole (38 to 48 degrees).
@@ -97,9 +96,76 @@ the run or row that now covers the case.
        core from its schematic and never from a layout. Extraction adds capacitance
        only, so the resistance at DC is the same there.
      - Rows gain_error, step_min, step_max and their mismatch rows in
-       ``signoff/dewpa.toml``, and core_gain_error in ``signoff/core.toml``, on the
-       extracted core once it is drawn (``signoff run signoff/core.toml`` on the
-       schematic until then: 0.136 dB at worst, ff_85c_1v62). Row s_node_resistance
-       in ``signoff run signoff/schematic_only.toml`` at every corner (160 MΩ at
-       worst, ff_0c_1v98, schematic), and its planted fault sink_cascode_on_vbn,
-       which drops it to 10.5 MΩ.
+       ``signoff/dewpa.toml`` and core_gain_error in ``signoff/core.toml``, all on the
+       extracted core (0.136 dB at worst, ff_85c_1v62, and 0.139 dB over mismatch).
+       Row s_node_resistance in ``signoff run signoff/schematic_only.toml`` at the
+       five corners and two crossings (170 MΩ at worst, ss_0c_1v62_rlow, schematic),
+       and its planted fault sink_cascode_on_vbn, which drops it to 10.5 MΩ.
+   * - DR-9
+     - A 39 µm MIM placed over the resistor array covers about 47 bars with their
+       heads and links, each an edge of poly, li or metal 1 under capm (rule capm.10).
+       The sign-off DRC deck lacks capm.10, so it would pass.
+     - serious
+     - Both Cx sit on clear field beside the array, in the bottom row. A short KLayout
+       rule script of the project's own (``scripts/check_capm.py``) checks capm.10 for
+       poly, li, metal 1, diffusion, tap and n-well on the core's GDS.
+     - ``make capm`` in CI (0 markers on the core), with planted cases in
+       ``tests/test_check_capm.py`` (a poly bar under a plate, straddling metal 1 and
+       li) that must fail, and drc in ``signoff run signoff/core.toml`` (0 errors).
+   * - DR-10
+     - Magic extracts M1's isolated p-well only as area capacitance to the deep
+       n-well (about 0.13 pF on the drawn 1,100 µm² well), where the kit's junction
+       is about 0.33 pF, so the extracted boost margin reads better than silicon.
+     - minor
+     - A stated run at the lowest-margin point adds 0.42 pF from each S to vdd on top
+       of the extraction (``cwell`` in ``benches/stability.sp``, zero in every
+       signed-off run), more than the missing part.
+     - ``make junction``: 67.0 degrees at ff_0c_1v98, code 0, with the core extracted,
+       against 68.9 degrees without the addition (``signoff run``).
+   * - DR-11
+     - Units drawn one way and joined bottom to top need a 40.7 µm metal 1 link each,
+       about 0.39 pF on each output at code 10 against the 100 fF wiring budget.
+     - minor
+     - Serpentine joins with short straps at alternate ends, every unit vertical. The
+       output lines from the array to the channel are single metal 2 lines.
+     - ``make wiring`` in CI holds each output to 100 fF of extracted wiring (54 fF
+       on outp, 67 fF on outn). Bandwidth 120 kHz and CMFB margin 76.0 degrees at
+       worst with the core extracted (``signoff run signoff/dewpa.toml``).
+   * - DR-12
+     - Benches set and inject at inner nets (xp, xn, g3p, g3n, sp, sn) and read
+       dsinkp and dsinkn. Unlabelled nets come out of extraction with generated
+       names, so those benches would fail on the extracted core and under a layout
+       fault.
+     - minor
+     - Every one of those nets is labelled on metal in the top cell, both ends of each
+       loop break included, and every port is labelled on metal 4 at the left edge.
+     - Gain, stability and startup on the extracted core at every corner, the
+       ``make junction`` run, and the planted layout fault well_tie_via_missing, which
+       LVS catches in ``signoff run signoff/core.toml``.
+   * - DR-13
+     - The kit's MIM generator clips a plate to 30 µm, so a 39 µm Cx drawn with it
+       would not match the sheet.
+     - minor
+     - Each Cx is four 19.5 µm plates in the sheet and in the layout (3.09 pF in
+       place of 3.07 pF), joined in metal 4 on both plates.
+     - lvs in ``signoff run signoff/core.toml``, and boost_phase_margin on the
+       extracted core.
+   * - DR-14
+     - A W 24 I2 sink copies its W 8 reference 0.8 % to 2.1 % high, because the kit
+       bins nfet_01v8_lvt by width, and the sinks of the two halves and their
+       steering copies must match each other.
+     - minor
+     - The sinks are drawn as three W 8 units each, in one row with the steering
+       copies around the steering diode and dummies at both ends, placed so that each
+       sink node's centroid falls on the centre line. The I2
+       cascode is four W 16 fingers, which its sheet gives as nf 4.
+     - lvs, and gain_error_mismatch on the extracted core (0.139 dB over 16 samples).
+   * - DR-15
+     - With slow transistors, low passives and 0 C (a crossing outside the five
+       corners), the CMFB raises the steering current while vbnc - vbn falls, and the
+       resistance at S read 112.6 MΩ against 120 MΩ.
+     - minor
+     - The I2 cascode is W 64 L 4 in place of W 32 L 2, with twice the gm·ro.
+     - Row s_node_resistance at ss_0c_1v62_rlow and ss_0c_1v98_rlow in
+       ``signoff/schematic_only.toml`` (170 MΩ and 184 MΩ), and the crossing runs in
+       ``doc/corner_crossings.rst``.

@@ -69,8 +69,9 @@ Resistance at S under 120 MΩ at slow transistors with low passives
    118.7 MΩ at ss_0c_1v98_rlow (``benches/crossings.toml``, schematic). With R_L low the
    CMFB steers 0.73 µA through Mst while the bias generator's vbnc - vbn falls to 128 mV,
    so M2 and Mst sit near the edge of saturation and the cascoded sink gives only 186 MΩ.
-   The proposed fix, an I2 cascode of W 64 L 4 in place of W 32 L 2, is not in the sheet
-   yet, so ``corner_crossings`` stays open. ``doc/corner_crossings.rst`` has the figures.
+   The I2 cascode is now W 64 L 4 (four W 16 fingers) in place of W 32 L 2, which doubles
+   its gm·ro. The rerun gave at least 170 MΩ at every crossing, and the two crossings
+   are now corners of the row in ``signoff/schematic_only.toml``.
 
 The noise operating point fell back to a transient again
    With kit buffers (``sky130_fd_sc_hd__buf_1``) between the sources and the decoder
@@ -86,3 +87,16 @@ xschem's LVS mode dropped the junction areas
    deck includes by itself needs, but it uses the kit symbols' LVS format, which leaves
    out ad, as, pd, ps, nrd and nrs. The netlists in ``build/xschem/subckt/`` are written
    with ``set top_is_subckt 1`` instead, which keeps the simulation format.
+
+The kit's MIM generator stops at 30 µm
+   Each Cx was one 39 µm by 39 µm ``cap_mim_m3_1`` in the sheet, but Magic's generator
+   clips a plate to 30 µm, so the drawn device would not match. Each Cx is now four
+   19.5 µm plates in the sheet and in the layout (3.09 pF against 3.07 pF), joined in
+   metal 4 on both plates.
+
+M1's body landed on the generator cell's substrate
+   Extracted hierarchically in Magic, the body of M1 came out on the generator cell's own
+   substrate node and the pins did not match. The isolated p-well is tied to S only in
+   the top cell, which a hierarchical extraction does not see inside the device cell.
+   Sign-off flattens the layout before extraction, and every check of the core here does
+   the same.

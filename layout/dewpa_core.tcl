@@ -1050,11 +1050,9 @@ proc dewpa::draw {} {
         label $net w metal4
     }
 
-    set width [expr {max(2.0 * ceil(($array_right + $gap) / 2.0) + $cap_width, $devices_x + [dict get $devices width]) + $margin}]
-    set height [expr {$devices_y + [dict get $devices height] + $margin}]
-    puts [format "dewpa_core: %.1f um by %.1f um" $width $height]
-
     select top cell
+    lassign [box values] left bottom right top
+    puts [format "dewpa_core: %.1f um by %.1f um" [expr {($right - $left) * 0.005}] [expr {($top - $bottom) * 0.005}]]
     file mkdir [file dirname $gds]
     gds write $gds
 }

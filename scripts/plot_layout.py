@@ -34,7 +34,8 @@ def shapes(layout, cell, layer, datatype):
     region = db.Region(cell.begin_shapes_rec(index)).merged()
     polygons = []
     for polygon in region.each():
-        hull = [(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
+        # a ring (a tap ring, say) would fill its hole if drawn by its hull alone
+        hull = [(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.resolved_holes().each_point_hull()]
         polygons.append(hull)
     return polygons
 

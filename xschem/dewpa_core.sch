@@ -41,8 +41,9 @@ C {devices/lab_pin.sym} 900 -1170 0 1 {name=l199 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -1200 0 0 {name=Cxp4 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -1230 0 1 {name=l200 lab=xp}
 C {devices/lab_pin.sym} 1050 -1170 0 1 {name=l201 lab=vdd}
-T {Cx: about 3.1 pF, 1.5 times 1.05 C_S
-gm3/gm1 (C_S 3.6 pF, gm3/gm1 0.55 at
+T {Cx: about 3.1 pF, at least 1.5 times
+1.05 C_S gm3/gm1 (C_S at most 3.6 pF with
+the kit's well junction, gm3/gm1 0.55 at
 typical). Four W 19.5 L 19.5 plates hold
 the area of one 39 x 39 (3.09 pF with the
 kit's 0.15 um edge growth), since the

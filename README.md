@@ -29,49 +29,87 @@ is copied 1:1 into resistive loads, and every gain is a ratio of poly resistors.
 
 ## Results
 
-Every figure below comes from the schematic (kit transistors, resistors and capacitors)
-and was printed by `signoff run signoff/dewpa.toml`, whose benches are in `benches/`,
-except the resistance at S, which `signoff run signoff/schematic_only.toml` prints.
-"Worst" is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62,
-ff_0c_1v98), or of 16 fixed-seed mismatch samples where the row says so. The bias and
-CMFB sheets carry estimated wire loads. The core's sheet carries none, nor the p-well
-junction of M1, because its extraction will supply them. The core is not drawn yet, so
-no figure is from an extracted layout, and the behavioural model is not built.
+The core (transconductor, mirrors, Cx and every resistor array with its switches) is
+drawn in Magic and extracted. Bias, CMFB and the decoder are still schematics with
+estimated wire loads. The table gives each figure twice: on the schematic of every
+block, and with the core extracted. The extracted figures were printed by `signoff run
+signoff/dewpa.toml`, which simulates Magic's extraction of `dewpa_core` (capacitance
+only) at every corner and over mismatch. Note that its table calls every transistor-level
+figure "met on the schematic", although the netlist it simulates for the core is the
+extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`). The schematic figures
+come from `signoff sim signoff/dewpa.toml ... --schematic` on the same benches. "Worst"
+is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62, ff_0c_1v98),
+or of 16 fixed-seed mismatch samples at tt where the row says so. The behavioural model
+is not built yet.
 
-| Figure | Specification | tt | Worst | Where | Bench |
-|---|---|---|---|---|---|
-| gain error, eleven codes at 1 kHz | ±0.5 dB | 0.066 dB | 0.136 dB | ff_85c_1v62 | gain |
-| gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.164 dB | tt, 16 samples | gain |
-| smallest and largest step | 2.2 dB to 2.8 dB | 2.460 dB, 2.496 dB | 2.414 dB, 2.552 dB | tt mismatch | gain |
-| resistance at S (own row, DR-2) | at least 120 MΩ | 230 MΩ | 160 MΩ | ff_0c_1v98 | s_node |
-| -3 dB bandwidth at +20 dB | at least 50 kHz | 182 kHz | 145 kHz | ss_85c_1v62 | bandwidth |
-| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.07 µVrms | 6.65 µVrms | ss_85c_1v62 | noise |
-| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.5 dBc | -78.1 dBc | ff_85c_1v62 | thd_high |
-| THD, -5 dB, 400 mVpp in | at most -46 dBc | -94.3 dBc | -85.8 dBc | ff_85c_1v62 | thd_low |
-| CMFB phase margin, every code | at least 55° | 81.1° | 77.1° | ff_85c_1v62, code 7 | stability |
-| boost phase margin, every code | at least 45° | 72.0° | 69.4° | ff_0c_1v98, code 0 | stability |
-| output common mode after a supply ramp | within 20 mV | 0.16 mV | 0.22 mV | ff_85c_1v62 | startup |
-| gain at the reset code after a supply ramp | ±0.5 dB | 0.034 dB | 0.054 dB | ss_85c_1v62 | startup |
-| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.78 µA | | tt only | supply |
-| whole circuit, all codes through the decoder | ±0.5 dB | 0.068 dB | | tt only | walk |
-| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.068 dB | 0.139 dB | ff_85c_1v62 | steps |
+| Figure | Specification | Schematic, worst | Extracted, tt | Extracted, worst | Where (extracted) | Bench |
+|---|---|---|---|---|---|---|
+| gain error, eleven codes at 1 kHz | ±0.5 dB | 0.137 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | gain |
+| gain error under mismatch | ±0.5 dB (stretch ±0.25) | 0.164 dB | | 0.139 dB | tt, 16 samples | gain |
+| smallest step | at least 2.2 dB | 2.418 dB | 2.465 dB | 2.417 dB | tt mismatch | gain |
+| largest step | at most 2.8 dB | 2.553 dB | 2.496 dB | 2.525 dB | tt mismatch | gain |
+| -3 dB bandwidth at +20 dB | at least 50 kHz | 145 kHz | 148 kHz | 120 kHz | ss_85c_1v62 | bandwidth |
+| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.65 µVrms | 6.08 µVrms | 6.66 µVrms | ss_85c_1v62 | noise |
+| THD, +20 dB, 400 mVpp out | at most -46 dBc | -78.1 dBc | -86.4 dBc | -78.1 dBc | ff_85c_1v62 | thd_high |
+| THD, -5 dB, 400 mVpp in | at most -46 dBc | -85.8 dBc | -95.0 dBc | -85.8 dBc | ff_85c_1v62 | thd_low |
+| CMFB phase margin, every code | at least 55° | 76.7° | 80.2° | 76.0° | ff_85c_1v62, code 7 | stability |
+| boost phase margin, every code | at least 45° | 69.4° | 71.4° | 68.9° | ff_0c_1v98, code 0 | stability |
+| output common mode after a supply ramp | within 20 mV | 0.22 mV | 0.17 mV | 0.22 mV | ff_85c_1v62 | startup |
+| gain at the reset code after a supply ramp | ±0.5 dB | 0.049 dB | 0.027 dB | 0.049 dB | ss_85c_1v62 | startup |
+| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.77 µA | 8.80 µA | | tt only | supply |
+| whole circuit, all codes through the decoder | ±0.5 dB | 0.069 dB | 0.068 dB | | tt only | walk |
+| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.140 dB | 0.068 dB | 0.140 dB | ff_85c_1v62 | steps |
+| core alone, gain error (core row) | ±0.5 dB | 0.137 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | gain, `signoff/core.toml` |
+| resistance at S (own row, DR-2) | at least 120 MΩ | 170 MΩ | | | ss_0c_1v62_rlow | s_node, `signoff/schematic_only.toml` |
 
-The supply current is about 1 µA above the 7.8 µA of the first budget, because the
-budget left out the steering branch of the CMFB (its V-to-I device and mirror diode).
-The two plots in `doc/` were drawn by `make plots` (script `scripts/plot_results.py`)
-from the gain and walk benches at tt, on the schematic.
+The resistance at S reads device parameters, which hold on the schematic only, so it is
+judged in `signoff/schematic_only.toml` at the five corners and at the two crossings
+where it once missed (247 MΩ worst of the five, 170 MΩ at ss_0c_1v62_rlow). The
+extraction adds capacitance alone, so it does not move a resistance at DC. The
+extracted bandwidth is about 17 % under the schematic's at ss_85c_1v62, from the
+wiring and the resistor array's coupling on the outputs. The supply current is about
+1 µA above the 7.8 µA of the first budget, because the budget left out the steering
+branch of the CMFB (its V-to-I device and mirror diode).
+
+### The drawn core
+
+![Core layout](doc/core_layout.png)
+
+`layout/dewpa_core.tcl` draws the core with the kit's Magic generators (`make layout`,
+GDS in `build/layout/`). The resistor array with its switches sits in the middle of
+the bottom row between the two Cx capacitors, and the transistor rows above it, with
+the p half on the left and the n half mirrored on the right. A channel of metal 4
+tracks between the rows joins the groups, one track for each net, reached from each
+pad by a metal 3 strap. The figures below are from `signoff run signoff/core.toml`
+(SIGNOFF PASS) and `make capm wiring`.
+
+| Item | Value |
+|---|---|
+| size | 273.6 µm by 194.8 µm, 53,325 µm² |
+| DRC, kit KLayout deck and Magic's full rules | 0 errors |
+| capm.10, own KLayout check (`scripts/check_capm.py`) | 0 markers |
+| LVS against `xschem/dewpa_core.sch` | match |
+| wiring on outp and outn beside the kit's resistor capacitance | 54 fF and 67 fF (at most 100 fF) |
+| boost margin with the kit's p-well junction added (`make junction`) | 67.0° at ff_0c_1v98, code 0 |
+| planted layout fault (a well-tie via left out) | caught by LVS |
+
+Matching follows the plan. M3 and M7 of each half are interdigitated as four W 16
+units each with dummies at both ends, the I2 sinks and steering copies of both halves
+share one row around the steering diode with dummies at its ends, and every resistor
+string alternates p and n units in rows of equal vertical units, joined in serpentine
+with a dummy at each end of every row. M1 of each half sits in its own p-well inside
+deep n-well, tapped to S. The layout plot was drawn from the GDS by
+`scripts/plot_layout.py` (`make plots`), and the two plots below by `make plots` from
+the gain and walk benches at tt, with the core extracted.
 
 ![Gain of every code](doc/gain_response.png)
 
 ![Walk through the codes](doc/walk.png)
 
-Still open, and listed in `signoff/pending`: the core's layout and its extracted
-figures (`signoff/core.toml` holds the core alone to the specification's gain row), the
-Verilog-A model and its agreement row, the decoder's self-checking testbench, reset
-test and OpenROAD flow, and the planted faults in the model, layout and logic. The
-corner crossings were run once outside CI (`doc/corner_crossings.rst`). Every row of
-the specification holds there, but the resistance at S falls to 112.6 MΩ with slow
-transistors, low passives and 0 C, and its fix is not applied yet.
+Still open, and listed in `signoff/pending`: the Verilog-A model and its agreement
+row, the decoder's self-checking testbench, reset test and OpenROAD flow, and the
+planted faults in the model and the logic. The corner crossings were run once outside
+CI (`doc/corner_crossings.rst`), and every row holds there.
 
 ## Ports
 
@@ -92,7 +130,8 @@ Two commands do everything, from the project's root:
 
 ```
 make        # builds the netlists and the decoder, then runs the walk testbench at typical
-make test   # builds, runs pytest and `signoff run` on each configuration in signoff/
+make test   # builds the netlists, decoder and core layout, runs pytest, the capm.10 and
+            # output wiring checks, and `signoff run` on each configuration in signoff/
 ```
 
 `make` prints the gain of every code, loaded through the decoder pins, from the
@@ -101,23 +140,27 @@ installs the packages). On this 8-core machine `.ci/run` took 92 s of wall time
 from a clean clone with an empty HOME.
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,
-`xschem`, `yosys` (with its built-in slang reader) and Python 3 with numpy, scipy,
-pytest and matplotlib. The PDK is found at `$PDK_ROOT/sky130A`.
+`xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout` and
+Python 3 with numpy, scipy, pytest, matplotlib and the klayout module. The PDK is found
+at `$PDK_ROOT/sky130A`.
 
-`signoff run signoff/dewpa.toml` ends with a verdict line. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the list of open items in
-`signoff/pending`, which CI prints.
+`signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list of open items in `signoff/pending`,
+which CI prints. `signoff/core.toml` (the drawn core: DRC, LVS, extraction and its gain
+row) and `signoff/schematic_only.toml` end SIGNOFF PASS, and `signoff/dewpa.toml` ends
+SIGNOFF OPEN on the model, the decoder's bench and flow rows.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: `dewpa_core`, `dewpa_cmfb`, `dewpa_bias` |
+| `layout/dewpa_core.tcl` | Magic script that draws the core, with its matching, straps and labels |
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
-| `scripts/` | decoder synthesis and its SPICE netlist generator |
+| `scripts/` | decoder synthesis and its SPICE netlist generator, the capm.10 check, the wiring figure and the plots |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `measure/` | THD, gain from sine fits, and phase margin from double injection |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | design review, design failures, corner crossings |
-| `tests/` | pytest tests of the measurement code, with their cases, and the planted faults |
+| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (two in circuits, one in the layout) |

@@ -13,7 +13,7 @@ SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CE
 
 .PHONY: all netlists decoder layout capm wiring junction test plots clean
 
-all: netlists decoder
+all: netlists decoder layout
 	signoff sim signoff/dewpa.toml walk --corner tt
 
 netlists: $(NETLISTS) $(SUBCKTS)

@@ -129,7 +129,7 @@ CI (`doc/corner_crossings.rst`), and every row holds there.
 Two commands do everything, from the project's root:
 
 ```
-make        # builds the netlists and the decoder, then runs the walk testbench at typical
+make        # builds the netlists, the decoder and the core layout, then runs the walk testbench at typical
 make test   # builds the netlists, decoder and core layout, runs pytest, the capm.10 and
             # output wiring checks, and `signoff run` on each configuration in signoff/
 ```

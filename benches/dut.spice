@@ -16,13 +16,15 @@ rsrcn inn_src inn 10k
 
 xdut vdd 0 inp inn outp outn vocm ibias code3 code2 code1 code0 load rstn dewpa
 
-* decoder pins driven by kit buffers on vdd, as from the chip's logic
-xdrvcode3 code3_in 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xdrvcode2 code2_in 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xdrvcode1 code1_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xdrvcode0 code0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-xdrvload load_in 0 0 vdd vdd load sky130_fd_sc_hd__buf_1
-xdrvrstn rstn_in 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_1
+* decoder pins driven by kit buffers on vdd, as from the chip's logic. They draw through
+* vlogic, so the supply testbench can leave their current out of Dewpa's.
+vlogic vdd vdd_logic 0
+xdrvcode3 code3_in 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_1
+xdrvcode2 code2_in 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_1
+xdrvcode1 code1_in 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_1
+xdrvcode0 code0_in 0 0 vdd_logic vdd_logic code0 sky130_fd_sc_hd__buf_1
+xdrvload load_in 0 0 vdd_logic vdd_logic load sky130_fd_sc_hd__buf_1
+xdrvrstn rstn_in 0 0 vdd_logic vdd_logic rstn sky130_fd_sc_hd__buf_1
 
 * ADC sampling capacitors
 cloadp outp 0 1p

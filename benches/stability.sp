@@ -5,7 +5,8 @@ Dewpa loop gains by double injection: the CMFB loop and both boost loops
 vd vd 0 dc 0
 
 * Magic gives M1's isolated p-well only its area capacitance to the deep n-well, about
-* 0.13 pF, where the kit's junction is nearer 0.33 pF. A stated run sets cwell to hold
+* 0.13 pF, where the kit's junction parameters give about 0.33 pF (both worked out by
+* hand for the drawn 1,100 um2 well). A stated run sets cwell to hold
 * the boost margin against the larger value. Every signed-off run keeps it at zero.
 .param cwell=0
 cwellp xdut.xcore.sp vdd {cwell}

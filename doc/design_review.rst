@@ -114,8 +114,10 @@ The last column names the run or row that now covers the case.
        li) that must fail, and drc in ``signoff run signoff/core.toml`` (0 errors).
    * - DR-10
      - Magic extracts M1's isolated p-well only as area capacitance to the deep
-       n-well (about 0.13 pF on the drawn 1,100 µm² well), where the kit's junction
-       is about 0.33 pF, so the extracted boost margin reads better than silicon.
+       n-well, where the kit's junction is larger, so the extracted boost margin reads
+       better than silicon. Worked out by hand for the drawn 1,100 µm² well: about
+       0.13 pF from Magic's 120 aF/µm² against about 0.33 pF from the kit's pw2dn
+       parameters at 1.2 V reverse.
      - minor
      - A stated run at the lowest-margin point adds 0.42 pF from each S to vdd on top
        of the extraction (``cwell`` in ``benches/stability.sp``, zero in every
@@ -146,7 +148,7 @@ The last column names the run or row that now covers the case.
      - The kit's MIM generator clips a plate to 30 µm, so a 39 µm Cx drawn with it
        would not match the sheet.
      - minor
-     - Each Cx is four 19.5 µm plates in the sheet and in the layout (3.09 pF in
+     - Each Cx is four 19.5 µm plates in the sheet and in the layout (3.09 pF by hand, in
        place of 3.07 pF), joined in metal 4 on both plates.
      - lvs in ``signoff run signoff/core.toml``, and boost_phase_margin on the
        extracted core.

@@ -91,8 +91,8 @@ xschem's LVS mode dropped the junction areas
 The kit's MIM generator stops at 30 µm
    Each Cx was one 39 µm by 39 µm ``cap_mim_m3_1`` in the sheet, but Magic's generator
    clips a plate to 30 µm, so the drawn device would not match. Each Cx is now four
-   19.5 µm plates in the sheet and in the layout (3.09 pF against 3.07 pF), joined in
-   metal 4 on both plates.
+   19.5 µm plates in the sheet and in the layout (3.09 pF against 3.07 pF, from the
+   kit's area and edge capacitance by hand), joined in metal 4 on both plates.
 
 M1's body landed on the generator cell's substrate
    Extracted hierarchically in Magic, the body of M1 came out on the generator cell's own

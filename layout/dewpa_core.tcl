@@ -18,7 +18,7 @@ namespace eval dewpa {
     variable via_size 0.5
     variable strap_space 0.4
 
-    # ports in the schematic's order; the rest of the channel nets are inner nets
+    # ports in the schematic's order, the rest of the channel nets being inner nets
     variable ports {vdd vss inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0}
 }
 

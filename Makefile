@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # blocks that a deck includes itself where a configuration does not list them
 SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
 
-.PHONY: all netlists decoder layout capm wiring junction test plots clean
+.PHONY: all netlists decoder layout capm wiring junction test datasheet clean
 
 all: netlists decoder layout
 	signoff sim signoff/dewpa.toml walk --corner tt
@@ -68,11 +68,13 @@ test: netlists decoder layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) capm wiring
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+	$(PYTHON) scripts/datasheet.py --table-only --run build/signoff/dewpa --out build/datasheet
+	diff doc/characteristics.rst build/datasheet/characteristics.rst
 
-# datasheet plots in doc/, from runs at typical
-plots: netlists decoder layout
-	signoff sim signoff/dewpa.toml gain walk --corner tt --out build/plots
-	$(PYTHON) scripts/plot_results.py --gain-run build/plots/spec/gain/tt --walk-run build/plots/spec/walk/tt --out doc
+# datasheet table and plots in doc/, from the last whole run of signoff/dewpa.toml
+# (make test) and the model's records (make records)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/dewpa --records build/records --out doc
 	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_core.gds --out doc/core_layout.png
 
 clean:

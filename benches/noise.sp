@@ -8,6 +8,13 @@ vd vd 0 dc 0 ac 1
 .control
 set num_threads=1
 noise v(outp, outn) vd dec 50 0.5 1k
+
+* density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
+
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 print vn_uvrms

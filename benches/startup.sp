@@ -30,5 +30,6 @@ meas tran cm_error_max max cm_error from=2m to=4m
 let vocm_error_mv = cm_error_max*1000
 print vocm_error_mv
 wrdata wave.txt v(inp)-v(inn) v(outp)-v(outn)
+wrdata ramp.txt v(vdd) (v(outp)+v(outn))/2 v(outp)-v(outn)
 .endc
 .end

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Datasheet plots and characteristics table from a whole sign-off run (make datasheet)."""
+
+import argparse
+import csv
+import glob
+import math
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure import wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_0c_1v62", "ss_85c_1v62", "ff_85c_1v62", "ff_0c_1v98"]
+CODES = range(11)
+RUN = "signoff run signoff/dewpa.toml"
+TRANSISTORS = "extracted core"
+
+# datasheet rows: label, spec row, symbol for the unit, source
+CHARACTERISTICS = [
+    ("Gain error, worst code at 1 kHz", "gain_error", "dB", TRANSISTORS),
+    ("Gain error, worst code, under mismatch", "gain_error_mismatch", "dB", TRANSISTORS),
+    ("Smallest step", "step_min", "dB", TRANSISTORS),
+    ("Smallest step under mismatch", "step_min_mismatch", "dB", TRANSISTORS),
+    ("Largest step", "step_max", "dB", TRANSISTORS),
+    ("Largest step under mismatch", "step_max_mismatch", "dB", TRANSISTORS),
+    ("-3 dB bandwidth at +20 dB", "bandwidth", "kHz", TRANSISTORS),
+    ("Input noise, 0.5 Hz to 1 kHz, +20 dB", "noise", "µVrms", TRANSISTORS),
+    ("THD, +20 dB, 400 mVpp output", "thd_max_gain", "dBc", TRANSISTORS),
+    ("THD, -5 dB, 400 mVpp input", "thd_min_gain", "dBc", TRANSISTORS),
+    ("CMFB phase margin, every code", "cmfb_phase_margin", "°", TRANSISTORS),
+    ("Boost loop phase margin, every code", "boost_phase_margin", "°", TRANSISTORS),
+    ("Output common mode after a supply ramp, error", "startup_common_mode", "mV", TRANSISTORS),
+    ("Gain at the reset code after a supply ramp, error", "startup_gain", "dB", TRANSISTORS),
+    ("Supply current, 1.8 V, 27 C", "supply_current", "µA", TRANSISTORS),
+    ("Whole circuit, codes 0 to 10 through the pins, gain error", "walk_all_codes", "dB", TRANSISTORS),
+    ("Whole circuit, reset then code changes, gain error", "steps_every_corner", "dB", TRANSISTORS),
+    ("Model gain against the transistors", "model_agreement", "dB", "model and extracted core"),
+    ("Model gain error", "model_gain_error", "dB", "model"),
+]
+
+DECODER = [
+    ("Failed checks, self-checking bench", "logic_failures", "", "RTL (Icarus) and model"),
+    ("Checks made", "logic_checks", "", "RTL (Icarus) and model"),
+    ("Unknown outputs after reset", "logic_reset_unknowns", "", "RTL (Icarus)"),
+    ("Router violations", "flow_route_violations", "", "routed decoder"),
+    ("Setup slack, slow library", "flow_setup_slack_slow", "ns", "routed decoder"),
+    ("Hold slack, slow library", "flow_hold_slack_slow", "ns", "routed decoder"),
+    ("Setup slack, fast library", "flow_setup_slack_fast", "ns", "routed decoder"),
+    ("Hold slack, fast library", "flow_hold_slack_fast", "ns", "routed decoder"),
+    ("Timing derate, early and late", "flow_derate", "%", "routed decoder"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: missing; run '{RUN}' first")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: row {record['row']} at {record['where']} "
+                                     f"has no number ({record['value']!r})") from None
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def read_limits(*paths):
+    limits = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                limits[row["name"]] = row
+    return limits
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def number(value):
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 3)}f}"
+
+
+def spread(entries, limit):
+    # min, typical and max; typical is tt, at its worst code where the row takes one a code
+    typical = [value for where, value in entries if where == "tt" or where.startswith("tt code=")]
+    worst = min if "min" in limit else max
+    low = min(entries, key=lambda entry: entry[1])
+    high = max(entries, key=lambda entry: entry[1])
+    return low, (worst(typical) if typical else None), high
+
+
+def conditions(entries):
+    places = sorted({re.sub(r" (sample \d+|code=\d+)$", "", where) for where, _ in entries})
+    samples = sum(1 for where, _ in entries if " sample " in where)
+    if samples:
+        return f"{samples} mismatch samples at tt"
+    if places == ["tt"]:
+        return "tt only"
+    if len(places) == len(CORNERS):
+        codes = {where.split("code=")[1] for where, _ in entries if "code=" in where}
+        return f"5 corners, {len(codes)} codes" if codes else "5 corners"
+    return ", ".join(places)
+
+
+def characteristics_table(values, limits, rows, title):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Specification", "     - Min", "     - Typ", "     - Max",
+             "     - Unit", "     - Over", "     - Source"]
+    for label, name, unit, source in rows:
+        if name not in values:
+            raise DatasheetError(f"row {name} has no figure in the run")
+        low, typical, high = spread(values[name], limits[name])
+        cells = [number(low[1]), number(typical) if typical is not None else "", number(high[1])]
+        if len(values[name]) == 1:
+            cells = ["", cells[1], ""]
+        lines += [f"   * - {label}", f"     - {limit_text(limits[name])}"]
+        lines += [f"     - {cell}" for cell in cells]
+        lines += [f"     - {unit}", f"     - {conditions(values[name])}", f"     - {source}"]
+    return lines
+
+
+def run_folder(spec, bench, corner):
+    folder = os.path.join(spec, bench, corner)
+    if not os.path.isdir(folder):
+        raise DatasheetError(f"{folder}: missing; run '{RUN}' first")
+    return folder
+
+
+def code_gains(folder):
+    path = os.path.join(folder, "run.log")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*gain_db_(\d+)\s*=\s*(\S+)", line)
+            if match:
+                found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(CODES):
+        raise DatasheetError(f"{path}: gains of codes {sorted(found)}, expected 0 to 10")
+    return np.array([found[code] for code in CODES])
+
+
+def gain_table(spec):
+    gains = {corner: code_gains(run_folder(spec, "gain", corner)) for corner in CORNERS}
+    lines = [".. list-table:: Gain of each code at 1 kHz (dB)", "   :header-rows: 1", "",
+             "   * - Code", "     - Nominal"] + [f"     - {corner}" for corner in CORNERS]
+    for code in CODES:
+        lines += [f"   * - {code}", f"     - {-5 + 2.5*code:.1f}"]
+        lines += [f"     - {gains[corner][code]:.3f}" for corner in CORNERS]
+    return lines, gains
+
+
+def write_table(spec, values, limits, output):
+    lines = [f".. Generated by scripts/datasheet.py from '{RUN}' (build/signoff/dewpa); do not edit.", ""]
+    lines += characteristics_table(values, limits, CHARACTERISTICS, "Electrical characteristics")
+    lines += [""]
+    lines += characteristics_table(values, limits, DECODER, "Decoder")
+    lines += [""]
+    table, gains = gain_table(spec)
+    lines += table + [""]
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines))
+    return gains
+
+
+def finish(figure, axes, title, output):
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def plot_response(spec, output):
+    folder = run_folder(spec, "gain", "tt")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for code in CODES:
+        table = wrdata.read(os.path.join(folder, f"response_{code}.txt"))
+        gain = table.vector(table.names[0])
+        axes.semilogx(table.scale, 20*np.log10(np.abs(gain)), linewidth=1, label=f"{code}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_ylim(-25, 25)
+    axes.legend(title="code", fontsize=6, ncol=2, loc="lower left")
+    finish(figure, axes, "Gain of every code, extracted core, tt", output)
+
+
+def plot_corner_errors(gains, output):
+    nominal = -5 + 2.5*np.array(CODES)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        axes.plot(CODES, gains[corner] - nominal, marker="o", markersize=3, linewidth=1, label=corner)
+    axes.axhline(0.5, color="red", linewidth=0.8)
+    axes.axhline(-0.5, color="red", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("gain - nominal (dB)")
+    axes.set_ylim(-0.6, 0.6)
+    axes.legend(fontsize=6, ncol=3, loc="lower left")
+    finish(figure, axes, "Gain error of every code at 1 kHz, extracted core", output)
+
+
+def plot_mismatch(spec, output):
+    folders = sorted(glob.glob(os.path.join(spec, "gain", "tt_sample_*")))
+    if not folders:
+        raise DatasheetError(f"{spec}/gain: no mismatch samples; run '{RUN}' first")
+    nominal = -5 + 2.5*np.array(CODES)
+    errors = np.concatenate([code_gains(folder) - nominal for folder in folders])
+    figure, axes = plt.subplots(figsize=(6, 3))
+    axes.hist(errors, bins=np.arange(-0.5, 0.501, 0.025), color="tab:blue")
+    axes.axvline(0.5, color="red", linewidth=0.8)
+    axes.axvline(-0.5, color="red", linewidth=0.8)
+    axes.set_xlabel("gain - nominal (dB)")
+    axes.set_ylabel("codes")
+    finish(figure, axes, f"Gain error of each code over {len(folders)} mismatch samples, tt, "
+           "extracted core", output)
+
+
+def plot_noise(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        table = wrdata.read(os.path.join(run_folder(spec, "noise", corner), "noise_density.txt"))
+        axes.loglog(table.scale, table.vector("inoise_spectrum")*1e9, linewidth=1, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/√Hz)")
+    axes.legend(fontsize=6)
+    finish(figure, axes, "Input-referred noise density at +20 dB, extracted core", output)
+
+
+def plot_thd(records, values, output):
+    path = os.path.join(records, "thd_amplitude.txt")
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: missing; run 'make records' first")
+    data = np.loadtxt(path, comments="#")
+    with open(path) as handle:
+        header = [line for line in handle if line.startswith("#")][-1].lstrip("#").split()
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for column in range(1, data.shape[1]):
+        axes.plot(data[:, 0]*1e3, data[:, column], marker=".", linewidth=1,
+                  label=f"model, {header[column]}")
+    transistors = {"thd_max_gain": "code 10", "thd_min_gain": "code 0"}
+    for name, label in transistors.items():
+        typical = [value for where, value in values[name] if where == "tt"]
+        axes.plot([400], typical, marker="x", linestyle="none", markersize=7,
+                  label=f"transistors, {label}, tt")
+    axes.axhline(-46, color="red", linewidth=0.8)
+    axes.set_xlabel("amplitude (mVpp)")
+    axes.set_ylabel("THD (dBc)")
+    axes.legend(fontsize=6)
+    finish(figure, axes, "THD at 1 kHz against amplitude", output)
+
+
+def plot_startup(spec, output):
+    table = wrdata.read(os.path.join(run_folder(spec, "startup", "tt"), "ramp.txt"))
+    supply, common, differential = (table.vector(name) for name in table.names)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    time = table.scale*1e3
+    shown = time <= 2
+    time, supply, common, differential = (trace[shown] for trace in (time, supply, common, differential))
+    axes.plot(time, supply, linewidth=1, label="vdd")
+    axes.plot(time, common, linewidth=1, label="output common mode")
+    axes.plot(time, differential, linewidth=0.6, label="differential output")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=6, loc="center right")
+    finish(figure, axes, "Start-up from a 100 µs supply ramp, reset code, extracted core, tt", output)
+
+
+def plot_wave(spec, bench, title, output, width=6):
+    table = wrdata.read(os.path.join(run_folder(spec, bench, "tt"), "wave.txt"))
+    figure, axes = plt.subplots(figsize=(width, 3))
+    axes.plot(table.scale*1e3, table.vector(table.names[1]), linewidth=0.5, label="output")
+    axes.plot(table.scale*1e3, table.vector(table.names[0]), linewidth=0.5, label="input")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("differential voltage (V)")
+    axes.legend(fontsize=6, loc="upper left")
+    finish(figure, axes, title, output)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/dewpa", help="folder of a whole sign-off run")
+    parser.add_argument("--records", default="build/records", help="folder of the model's records")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--table-only", action="store_true", help="write the table alone")
+    arguments = parser.parse_args(arguments)
+    spec = os.path.join(arguments.run, "spec")
+    try:
+        values = read_values(os.path.join(spec, "values.csv"))
+        limits = read_limits("signoff/dewpa.limits.toml", "signoff/dewpa.toml")
+        os.makedirs(arguments.out, exist_ok=True)
+        gains = write_table(spec, values, limits, os.path.join(arguments.out, "characteristics.rst"))
+        if arguments.table_only:
+            return 0
+        plot_response(spec, os.path.join(arguments.out, "gain_response.png"))
+        plot_corner_errors(gains, os.path.join(arguments.out, "gain_error_corners.png"))
+        plot_mismatch(spec, os.path.join(arguments.out, "gain_error_mismatch.png"))
+        plot_noise(spec, os.path.join(arguments.out, "noise_density.png"))
+        plot_thd(arguments.records, values, os.path.join(arguments.out, "thd_amplitude.png"))
+        plot_startup(spec, os.path.join(arguments.out, "startup.png"))
+        plot_wave(spec, "steps", "Reset, then codes 10 and 5 loaded with a signal present, extracted core, tt",
+                  os.path.join(arguments.out, "gain_change.png"))
+        plot_wave(spec, "walk", "Codes 0 to 10 loaded through the pins, extracted core, tt",
+                  os.path.join(arguments.out, "walk.png"))
+    except (DatasheetError, wrdata.MeasureError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

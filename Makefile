@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # blocks that a deck includes itself where a configuration does not list them
 SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
 
-.PHONY: all netlists decoder layout capm wiring junction test plots clean
+.PHONY: all netlists decoder layout model capm wiring junction test plots clean
 
 all: netlists decoder layout
 	signoff sim signoff/dewpa.toml walk --corner tt
@@ -50,6 +50,13 @@ build/layout/dewpa_core.gds: layout/dewpa_core.tcl
 		|| { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -E '^dewpa_core:' build/layout/magic.log
 	@test -s $@
+
+# behavioural model for ngspice
+model: build/model/dewpa.osdi
+
+build/model/dewpa.osdi: model/dewpa.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # capm.10, which the sign-off DRC deck does not carry
 capm: layout

@@ -52,6 +52,7 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     // CMFB loop: DC loop gain and the pole of its amplifier
     parameter real cm_gain = 1000 from (0:inf);
     parameter real cm_pole = 25 from (0:inf);
+    parameter real cm_offset = 0;
 
     // odd and even terms of the signal current, relative to I3
     parameter real k2 = 0;
@@ -105,9 +106,9 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         // standing current of M3 from the fixed sink and the CMFB steering
         i3 = i3fix + `ramp(V(cmx, vss)*1e-6 - 1e-9, 0.02e-6) - `ramp(V(cmx, vss)*1e-6 - isteer_max, 0.02e-6);
 
-        // M3 carries I3 and whatever S needs, and never goes below zero
-        uip = `ramp(fs_p*i3 + ip - isp, 0.02e-6);
-        uin = `ramp(fs_n*i3 + in - isn, 0.02e-6);
+        // M3 carries I3 and whatever the follower puts into S, and never goes below zero
+        uip = `ramp(fs_p*i3 + ip, 0.02e-6);
+        uin = `ramp(fs_n*i3 + in, 0.02e-6);
         I(vss, sp) <+ ip;
         I(vss, sn) <+ in;
         I(sp, vss) <+ isp;
@@ -141,7 +142,7 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(m2p, m2n) <+ V(m2p, m2n)*(e2/ron_sh + 1e-12);
 
         // CMFB: amplifier with one pole, steering I2 of both halves
-        I(cmx, vss) <+ V(cmx, vss) - 1e6*cm_gain*V(vocm, tap)/(rl*mirror);
+        I(cmx, vss) <+ V(cmx, vss) - 1e6*cm_gain*(V(vocm, tap) + cm_offset)/(rl*mirror);
         I(cmx, vss) <+ ddt(V(cmx, vss))/(`M_TWO_PI*cm_pole);
 
         // rest of the supply: Ib of both halves, bias, CMFB amplifier and steering branch

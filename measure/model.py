@@ -1,0 +1,558 @@
+"""Parameters of the Verilog-A model from block runs, and the model against the transistors."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from .wrdata import MeasureError
+
+NOMINAL_DB = [-5 + 2.5*code for code in range(11)]
+
+# block results that the extraction reads, all in SI units
+BLOCK_NAMES = [
+    "vdd", "vocm", "op_outp", "op_outn", "op_vcm", "op_vcmfb", "op_idd", "op_inp", "op_sp", "op_xp",
+    "cm_h_lo_re", "cm_h_lo_im", "cm_h_hi_re", "cm_h_hi_im", "cm_f_lo", "cm_f_hi",
+    "inj_vs_re", "inj_vs_im", "inj_i_re", "inj_i_im",
+    "cmin_vs_re", "cmin_i_re",
+    "gm0_vs_re", "gm0_i_re", "gm1_vs_re", "gm1_i_re", "gm2_vs_re", "gm2_i_re",
+    "gm0_hi_re", "gm0_hi_im", "gm0_lo_re", "gm0_lo_im", "gm_f_hi",
+    "load_cm_re", "load_cm_on_re",
+    "load0_re", "load0_im", "load1_re", "load2_re", "load3_re", "load_f_hi",
+]
+
+# decoder outputs of each code: rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0
+def control_bits(code):
+    code = min(code, 10)
+    distance = 10 - code
+    coarse, fine = divmod(distance, 4)
+    return (int(coarse == 1), int(coarse == 0), int(fine >= 3), int(fine >= 2), int(fine >= 1))
+
+
+# Result files
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, names):
+    """The named 'name = number' lines of a file; every name must be there, once, and finite."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if not match or match.group(1) not in names:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} = {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: {name} is {value}")
+            if name in values and values[name] != value:
+                raise MeasureError(f"{path}: {name} is given twice")
+            values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def read_curve(path, columns):
+    """Rows of numbers written by wrdata, with a header line of vector names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < 9 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected at least 9 finite rows of {columns} columns, got {data.shape}")
+    return data
+
+
+# Extraction
+
+def extract(block, sweep, headroom):
+    """Model parameters from the block results (a dict of BLOCK_NAMES), the transconductor's DC
+    sweep (columns vid, i_outp, i_outn) and the output headroom sweep (columns v_out, i_on, i_off)."""
+    for name in BLOCK_NAMES:
+        if name not in block or not math.isfinite(block[name]):
+            raise MeasureError(f"block result {name} is missing")
+    params = {}
+
+    # follower and mirror, from a differential current forced into S with the inputs at rest.
+    # The string at R_S = 1 M takes a share of it, so the result is refined with Y2 below.
+    vs = block["inj_vs_re"]
+    current = block["inj_i_re"]
+    if vs <= 0:
+        raise MeasureError(f"injection into S gave {vs:.4g} V per A, expected a positive resistance")
+    admittance_2 = 0.0
+    for _ in range(4):
+        rfol = 1/(1/vs - admittance_2)
+        mirror = -current*rfol/vs
+        gs = block["cmin_i_re"]/(mirror*block["cmin_vs_re"])
+        admittance_2 = block["gm2_i_re"]/(mirror*block["gm2_vs_re"])
+    if rfol <= 0 or not 0.5 < mirror < 2:
+        raise MeasureError(f"follower {rfol:.4g} ohm and mirror {mirror:.4g} are out of range")
+    params["rfol"] = rfol
+    params["mirror"] = mirror
+    params["gs"] = max(gs, 0.0)
+
+    # R_S of each coarse setting from the differential transconductance with the outputs held
+    strings = []
+    for coarse in range(3):
+        admittance = block[f"gm{coarse}_i_re"]/(mirror*block[f"gm{coarse}_vs_re"])
+        if admittance <= params["gs"]:
+            raise MeasureError(f"coarse setting {coarse}: admittance at S {admittance:.4g} S is not above g_S")
+        strings.append(2/(admittance - params["gs"]))
+    if not strings[0] < strings[1] < strings[2]:
+        raise MeasureError(f"R_S does not rise with the coarse setting: {strings}")
+    # the switches are folded into the strings, exact for the three decoder states
+    params["rs1"] = strings[0]/2
+    params["rs2"] = (strings[1] - strings[0])/2
+    params["rs3"] = (strings[2] - strings[1])/2
+    params["ron_rs0"] = 1.0
+    params["ron_rs1"] = 1.0
+
+    # boost loop pole from the phase of the output current at a high frequency
+    ratio = complex(block["gm0_hi_re"], block["gm0_hi_im"])/complex(block["gm0_lo_re"], block["gm0_lo_im"])
+    phase = -math.atan2(ratio.imag, ratio.real)
+    if not 0 < phase < math.pi/2:
+        raise MeasureError(f"boost loop phase {math.degrees(phase):.3g} deg at {block['gm_f_hi']:.4g} Hz")
+    params["fboost"] = block["gm_f_hi"]/math.tan(phase)
+
+    # load: outputs driven with M7 off, common mode then each fine setting
+    rl = 1/block["load_cm_re"]
+    conductance = [block[f"load{fine}_re"] - 0.5/rl for fine in range(4)]
+    params["rl"] = rl
+    params["rc"] = 1/conductance[0]
+    for index in range(3):
+        step = conductance[index + 1] - conductance[index]
+        if step <= 0:
+            raise MeasureError(f"shunt {index} adds {step:.4g} S")
+        params[f"rsh{index}"] = 1/step
+    params["ron_sh"] = 1.0
+    params["go7"] = max(block["load_cm_on_re"] - block["load_cm_re"], 0.0)
+    params["cout"] = max(block["load0_im"]/(2*math.pi*block["load_f_hi"]*0.5), 0.0)
+
+    # operating point: follower offset, X, supply current and the common-mode offset
+    vdd = block["vdd"]
+    params["vgs1"] = block["op_inp"] - block["op_sp"]
+    params["vsg3"] = vdd - block["op_xp"]
+    i7 = 0.5*(block["op_outp"] + block["op_outn"])*(1/rl + params["go7"]) - params["go7"]*vdd
+    i3 = i7/mirror
+    params["irest"] = block["op_idd"] - 2*1e-6 - 2*i3 - 2*i7
+    if params["irest"] < 0:
+        raise MeasureError(f"supply current {block['op_idd']:.4g} A is below the branches' own")
+
+    # CMFB: DC loop gain and pole from the closed-loop response to vocm
+    low = complex(block["cm_h_lo_re"], block["cm_h_lo_im"])
+    high = complex(block["cm_h_hi_re"], block["cm_h_hi_im"])
+    error = max(1 - abs(low), 1e-5)
+    params["cm_gain"] = abs(low)/error
+    corner_phase = -math.atan2(high.imag, high.real)
+    if not 0 < corner_phase < math.pi/2:
+        raise MeasureError(f"CMFB phase {math.degrees(corner_phase):.3g} deg at {block['cm_f_hi']:.4g} Hz")
+    params["cm_pole"] = block["cm_f_hi"]/math.tan(corner_phase)/params["cm_gain"]
+    steer = i3 - 0.5e-6
+    params["cm_offset"] = (block["op_vcm"] - block["vocm"]) + steer*rl*mirror/params["cm_gain"]
+
+    # signal-current curve: odd and even terms of the held-output sweep at R_S = 100 k
+    vid = sweep[:, 0]
+    difference = sweep[:, 1] - sweep[:, 2]
+    total = sweep[:, 1] + sweep[:, 2]
+    odd = np.polyfit(vid, difference, 5)
+    even = np.polyfit(vid, total, 4)
+    g1, g3 = odd[-2], odd[-4]
+    c2 = even[-3]
+    if g1 <= 0 or i3 <= 0:
+        raise MeasureError(f"sweep slope {g1:.4g} S and I3 {i3:.4g} A must be positive")
+    params["k3"] = 4*mirror**2*i3**2*g3/g1**3
+    params["k2"] = c2*mirror*i3/g1**2
+
+    # output headroom: where M7's own current falls to half, and how sharply
+    level = headroom[:, 1] - headroom[:, 2]
+    share = level/level[0]
+    if share[-1] > 0.1:
+        raise MeasureError("the output headroom sweep never takes M7 below 10 % of its current")
+    crossings = {}
+    for fraction in (0.9, 0.5, 0.1):
+        index = int(np.argmax(share < fraction))
+        v0, v1, s0, s1 = headroom[index - 1, 0], headroom[index, 0], share[index - 1], share[index]
+        crossings[fraction] = v0 + (fraction - s0)*(v1 - v0)/(s1 - s0)
+    params["vsd7_min"] = vdd - crossings[0.5]
+    params["vedge"] = max((crossings[0.1] - crossings[0.9])/(2*math.atanh(0.8)), 1e-3)
+    return params
+
+
+# Decks
+
+def bench_circuit(header, netlist, signal=0):
+    return f"""\
+.include {header}
+.include {netlist}
+.options itl1=2000
+vsupply vdd 0 {{vdd}}
+iref vdd ibias 0.5u
+vref vocm 0 dc 0.9 ac 0
+vcmin cmin 0 dc 0.9 ac 0
+vd vd 0 dc 0 ac {signal}
+esrcp inp cmin vd 0 0.5
+esrcn inn cmin vd 0 -0.5
+"""
+
+
+def block_deck(header, netlist):
+    """Core, bias and CMFB. Resistors of 1 ohm or 1 Tohm close or open the holds."""
+    return f"""\
+Dewpa blocks for the model: core with its bias and CMFB
+{bench_circuit(header, netlist)}
+xbias vdd 0 ibias vbn vbnc vbp vbpc_bias dewpa_bias
+xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc dewpa_cmfb
+xcore vdd 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
+
+* loop closed
+rcmfb vcmfb_ota vcmfb 1
+rbpc vbpc_bias vbpc 1
+
+* holds, open
+vholdcm hcm 0 dc 1.08
+rholdcm hcm vcmfb 1e12
+vholdp hp 0 dc 0.9 ac 0
+rholdp hp outp 1e12
+vholdn hn 0 dc 0.9 ac 0
+rholdn hn outn 1e12
+vholdbpc hbpc 0 dc {{vdd}}
+rholdbpc hbpc vbpc 1e12
+
+* forced current into S
+iinjp 0 xcore.sp dc 0 ac 0
+iinjn xcore.sn 0 dc 0 ac 0
+
+vsel1 rs_sel1 0 0
+vsel0 rs_sel0 0 {{vdd}}
+ven2 sh_en2 0 0
+ven1 sh_en1 0 0
+ven0 sh_en0 0 0
+
+.nodeset v(xcore.xp)={{vdd - 0.55}} v(xcore.xn)={{vdd - 0.55}}
+.nodeset v(xcore.g3p)={{vdd - 0.55}} v(xcore.g3n)={{vdd - 0.55}}
+.nodeset v(xcore.sp)=0.55 v(xcore.sn)=0.55
+.nodeset v(outp)=0.9 v(outn)=0.9 v(vcm)=0.9 v(vcmfb)=1.08
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+
+* closed loop at R_S = 100 k, fine setting 0. Each plot is printed before the next
+* analysis replaces it, and values used later are kept as variables.
+op
+let vdd = v(vdd)
+let vocm = v(vocm)
+let op_outp = v(outp)
+let op_outn = v(outn)
+let op_vcm = v(vcm)
+let op_vcmfb = v(vcmfb)
+let op_idd = -i(vsupply)
+let op_inp = v(inp)
+let op_sp = v(xcore.sp)
+let op_xp = v(xcore.xp)
+print vdd vocm op_outp op_outn op_vcm op_vcmfb op_idd op_inp op_sp op_xp
+set supply = "$&vdd"
+set hold_p = "$&op_outp"
+set hold_n = "$&op_outn"
+set hold_cm = "$&op_vcmfb"
+
+* common-mode loop, closed-loop response to vocm
+alter vref acmag = 1
+ac lin 1 10 10
+let cm_h_lo_re = real(0.5*(v(outp) + v(outn)))
+let cm_h_lo_im = imag(0.5*(v(outp) + v(outn)))
+let cm_f_lo = 10
+print cm_h_lo_re cm_h_lo_im cm_f_lo
+ac lin 1 5k 5k
+let cm_h_hi_re = real(0.5*(v(outp) + v(outn)))
+let cm_h_hi_im = imag(0.5*(v(outp) + v(outn)))
+let cm_f_hi = 5000
+print cm_h_hi_re cm_h_hi_im cm_f_hi
+alter vref acmag = 0
+
+* outputs and vcmfb held at their closed-loop values
+alter vholdp dc = $hold_p
+alter vholdn dc = $hold_n
+alter vholdcm dc = $hold_cm
+alter rholdp = 1
+alter rholdn = 1
+alter rholdcm = 1
+alter rcmfb = 1e12
+
+* differential current into S, inputs at rest, R_S = 1 M
+alter vsel0 dc = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac lin 1 1k 1k
+let inj_vs_re = real(0.5*(v(xcore.sp) - v(xcore.sn)))
+let inj_vs_im = imag(0.5*(v(xcore.sp) - v(xcore.sn)))
+let inj_i_re = real(0.5*(i(vholdp) - i(vholdn)))
+let inj_i_im = imag(0.5*(i(vholdp) - i(vholdn)))
+print inj_vs_re inj_vs_im inj_i_re inj_i_im
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+
+* input common mode, for the conductance at S
+alter vcmin acmag = 1
+ac lin 1 1k 1k
+let cmin_vs_re = real(0.5*(v(xcore.sp) + v(xcore.sn)))
+let cmin_i_re = real(0.5*(i(vholdp) + i(vholdn)))
+print cmin_vs_re cmin_i_re
+alter vcmin acmag = 0
+
+* transconductance of each coarse setting
+alter vd acmag = 1
+ac lin 1 1k 1k
+let gm2_vs_re = real(0.5*(v(xcore.sp) - v(xcore.sn)))
+let gm2_i_re = real(0.5*(i(vholdp) - i(vholdn)))
+print gm2_vs_re gm2_i_re
+alter vsel1 dc = $supply
+ac lin 1 1k 1k
+let gm1_vs_re = real(0.5*(v(xcore.sp) - v(xcore.sn)))
+let gm1_i_re = real(0.5*(i(vholdp) - i(vholdn)))
+print gm1_vs_re gm1_i_re
+alter vsel1 dc = 0
+alter vsel0 dc = $supply
+ac lin 1 1k 1k
+let gm0_vs_re = real(0.5*(v(xcore.sp) - v(xcore.sn)))
+let gm0_i_re = real(0.5*(i(vholdp) - i(vholdn)))
+let gm0_lo_re = gm0_i_re
+let gm0_lo_im = imag(0.5*(i(vholdp) - i(vholdn)))
+print gm0_vs_re gm0_i_re gm0_lo_re gm0_lo_im
+ac lin 1 100k 100k
+let gm0_hi_re = real(0.5*(i(vholdp) - i(vholdn)))
+let gm0_hi_im = imag(0.5*(i(vholdp) - i(vholdn)))
+let gm_f_hi = 100e3
+print gm0_hi_re gm0_hi_im gm_f_hi
+alter vd acmag = 0
+
+* signal-current curve at R_S = 100 k, outputs held
+dc vd -0.06 0.06 0.002
+let i_outp = i(vholdp)
+let i_outn = i(vholdn)
+wrdata sweep.txt i_outp i_outn
+
+* output headroom, with M7 on and off
+dc vholdp $hold_p $supply 0.005
+let i_on = i(vholdp)
+wrdata headroom_on.txt i_on
+alter rbpc = 1e12
+alter rholdbpc = 1
+dc vholdp $hold_p $supply 0.005
+let i_off = i(vholdp)
+wrdata headroom_off.txt i_off
+
+* load with M7 off: common mode, then each fine setting
+alter vholdp acmag = 1
+alter vholdn acmag = 1
+ac lin 1 1k 1k
+let load_cm_re = -real(i(vholdp))
+print load_cm_re
+alter vholdn acphase = 180
+alter vholdp acmag = 0.5
+alter vholdn acmag = 0.5
+ac lin 1 100k 100k
+let load0_im = -imag(i(vholdp))
+let load_f_hi = 100e3
+print load0_im load_f_hi
+ac lin 1 1k 1k
+let load0_re = -real(i(vholdp))
+print load0_re
+alter ven0 dc = $supply
+ac lin 1 1k 1k
+let load1_re = -real(i(vholdp))
+print load1_re
+alter ven1 dc = $supply
+ac lin 1 1k 1k
+let load2_re = -real(i(vholdp))
+print load2_re
+alter ven2 dc = $supply
+ac lin 1 1k 1k
+let load3_re = -real(i(vholdp))
+print load3_re
+
+* common mode with M7 on, for its output conductance
+alter ven0 dc = 0
+alter ven1 dc = 0
+alter ven2 dc = 0
+alter rbpc = 1
+alter rholdbpc = 1e12
+alter vholdn acphase = 0
+alter vholdp acmag = 1
+alter vholdn acmag = 1
+ac lin 1 1k 1k
+let load_cm_on_re = -real(i(vholdp))
+print load_cm_on_re
+.endc
+.end
+"""
+
+
+def circuit_deck(header, netlist, root):
+    return f"""\
+Dewpa gain of every code, whole circuit on transistors
+{bench_circuit(header, netlist, 1)}
+.include {root}/spice/dewpa.spice
+xdut vdd 0 inp_pin inn_pin outp outn vocm ibias code3 code2 code1 code0 load rstn dewpa
+rsrcp inp inp_pin 10k
+rsrcn inn inn_pin 10k
+cloadp outp 0 1p
+cloadn outn 0 1p
+.param code=10
+vcode3 code3 0 {{vdd*floor(code/8)}}
+vcode2 code2 0 {{vdd*(floor(code/4) - 2*floor(code/8))}}
+vcode1 code1 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
+vcode0 code0 0 {{vdd*(code - 2*floor(code/2))}}
+vload load 0 {{vdd}}
+vrstn rstn 0 {{vdd}}
+.nodeset v(xdut.xcore.xp)={{vdd - 0.55}} v(xdut.xcore.xn)={{vdd - 0.55}}
+.nodeset v(xdut.xcore.g3p)={{vdd - 0.55}} v(xdut.xcore.g3n)={{vdd - 0.55}}
+.nodeset v(xdut.xcore.sp)=0.55 v(xdut.xcore.sn)=0.55
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.vcm)=0.9 v(xdut.vcmfb)=1.08
+{code_loop()}
+"""
+
+
+def code_loop():
+    return """\
+.control
+set num_threads=1
+set numdgt=12
+foreach code 0 1 2 3 4 5 6 7 8 9 10
+  alterparam code = $code
+  reset
+  ac lin 1 1k 1k
+  let gain_db_$code = db((v(outp) - v(outn))/(v(inp_pin) - v(inn_pin)))
+  print gain_db_$code
+end
+.endc
+.end"""
+
+
+def model_card(params):
+    return " ".join(f"{name}={value:.9g}" for name, value in sorted(params.items()))
+
+
+def model_deck(header, osdi, params):
+    return f"""\
+Dewpa gain of every code, Verilog-A model
+{bench_circuit(header, os.devnull, 1)}
+ndut vdd 0 inp_pin inn_pin outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
+.model dewpa_model dewpa_va {model_card(params)}
+rsrcp inp inp_pin 10k
+rsrcn inn inn_pin 10k
+cloadp outp 0 1p
+cloadn outn 0 1p
+.param code=10
+.param distance={{10 - min(code, 10)}}
+vsel1 rs_sel1 0 {{vdd*(floor(distance/4) == 1)}}
+vsel0 rs_sel0 0 {{vdd*(floor(distance/4) == 0)}}
+ven2 sh_en2 0 {{vdd*(distance - 4*floor(distance/4) >= 3)}}
+ven1 sh_en1 0 {{vdd*(distance - 4*floor(distance/4) >= 2)}}
+ven0 sh_en0 0 {{vdd*(distance - 4*floor(distance/4) >= 1)}}
+.control
+pre_osdi {osdi}
+.endc
+{code_loop()}
+"""
+
+
+# Running
+
+def simulate(directory, name, text):
+    deck = os.path.join(directory, f"{name}.sp")
+    log = os.path.join(directory, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    for marker in ("Error", "error:", "singular matrix", "Timestep too small", "doAnalyses"):
+        if marker in text:
+            raise MeasureError(f"{log}: ngspice reports '{marker}'")
+    if result.returncode != 0:
+        raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
+    return log
+
+
+def read_gains(log):
+    values = read_figures(log, [f"gain_db_{code}" for code in range(11)])
+    return np.array([values[f"gain_db_{code}"] for code in range(11)])
+
+
+def headroom_curve(directory):
+    on = read_curve(os.path.join(directory, "headroom_on.txt"), 2)
+    off = read_curve(os.path.join(directory, "headroom_off.txt"), 2)
+    if on.shape != off.shape or not np.allclose(on[:, 0], off[:, 0]):
+        raise MeasureError("the two output headroom sweeps do not share their points")
+    return np.column_stack([on[:, 0], on[:, 1], off[:, 1]])
+
+
+def sweep_curve(directory):
+    data = read_curve(os.path.join(directory, "sweep.txt"), 3)
+    return np.column_stack([data[:, 0], data[:, 1], data[:, 2]])
+
+
+def extract_from_runs(directory):
+    block = read_figures(os.path.join(directory, "blocks.log"), BLOCK_NAMES)
+    return extract(block, sweep_curve(directory), headroom_curve(directory))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model", description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--osdi", default="build/model/dewpa.osdi")
+    parser.add_argument("--params", help="write the extracted parameters here too")
+    options = parser.parse_args(arguments)
+    for name in ("dir", "header", "netlist"):
+        if not getattr(options, name):
+            raise MeasureError(f"--{name} is not given and its SIGNOFF_ variable is not set")
+    root = os.getcwd()
+    osdi = os.path.abspath(options.osdi)
+    if not os.path.isfile(osdi):
+        raise MeasureError(f"{osdi}: no compiled model; run make model")
+    directory = os.path.abspath(options.dir)
+
+    simulate(directory, "blocks", block_deck(options.header, options.netlist))
+    params = extract_from_runs(directory)
+    model_log = simulate(directory, "model", model_deck(options.header, osdi, params))
+    circuit_log = simulate(directory, "circuit", circuit_deck(options.header, options.netlist, root))
+
+    model = read_gains(model_log)
+    circuit = read_gains(circuit_log)
+    with open(os.path.join(directory, "params.txt"), "w") as handle:
+        for name, value in sorted(params.items()):
+            handle.write(f"{name} = {value:.9g}\n")
+    if options.params:
+        with open(options.params, "w") as handle:
+            handle.write(model_card(params) + "\n")
+    for code in range(11):
+        print(f"code {code}: model {model[code]:.4f} dB, transistors {circuit[code]:.4f} dB")
+    figures = [(f"param_{name}", value) for name, value in sorted(params.items())]
+    figures.append(("gain_error_db", float(np.max(np.abs(model - NOMINAL_DB)))))
+    figures.append(("gain_delta_db", float(np.max(np.abs(model - circuit)))))
+    return figures
+
+
+if __name__ == "__main__":
+    from .cli import run
+    sys.exit(run("measure.model", main))

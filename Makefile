@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # blocks that a deck includes itself where a configuration does not list them
 SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
 
-.PHONY: all netlists decoder layout model capm wiring junction test plots clean
+.PHONY: all netlists decoder layout model records capm wiring junction test plots clean
 
-all: netlists decoder layout
+all: netlists decoder layout model
 	signoff sim signoff/dewpa.toml walk --corner tt
 
 netlists: $(NETLISTS) $(SUBCKTS)
@@ -58,6 +58,11 @@ build/model/dewpa.osdi: model/dewpa.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# long records on the model at typical, outside CI
+records: netlists decoder layout model
+	signoff sim signoff/dewpa.toml model --corner tt -j 1 --out build/records/extract
+	$(PYTHON) -m measure.records --params build/records/extract/spec/model/tt/params.txt --out build/records --doc doc/model_records.rst
+
 # capm.10, which the sign-off DRC deck does not carry
 capm: layout
 	$(PYTHON) scripts/check_capm.py build/layout/dewpa_core.gds
@@ -71,7 +76,7 @@ wiring: layout netlists
 junction: layout netlists decoder
 	signoff sim signoff/dewpa.toml stability --corner ff_0c_1v98 --at cwell=0.42p --out build/junction
 
-test: netlists decoder layout
+test: netlists decoder layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) capm wiring
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done

@@ -175,7 +175,7 @@ def extract(block, sweep, headroom):
     if g1 <= 0 or i3 <= 0:
         raise MeasureError(f"sweep slope {g1:.4g} S and I3 {i3:.4g} A must be positive")
     params["k3"] = 4*mirror**2*i3**2*g3/g1**3
-    params["k2"] = c2*mirror*i3/g1**2
+    params["k2"] = 2*c2*mirror*i3/g1**2
 
     # output headroom: where M7's own current falls to half, and how sharply
     level = headroom[:, 1] - headroom[:, 2]

@@ -1,0 +1,265 @@
+"""Long records on the Verilog-A model: THD against amplitude, a long spectrum, gain against input common mode."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from . import wrdata
+from .model import FIGURE, MeasureError, read_figures
+from .thd import thd
+from .waveform import resample, strictly_increasing
+
+FREQUENCY = 1e3
+AMPLITUDES_VPP = [0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.6]
+THD_CODES = [10, 0]
+SPECTRUM_PERIODS = 64
+SPECTRUM_POINTS = 1024
+INPUT_CM = [round(0.6 + 0.05*index, 2) for index in range(13)]
+
+
+def read_params(path):
+    names = []
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                names.append(match.group(1))
+    if not names:
+        raise MeasureError(f"{path}: no parameters")
+    return read_figures(path, names)
+
+
+def deck(title, osdi, params, control, vdd, temp):
+    card = " ".join(f"{name}={value:.9g}" for name, value in sorted(params.items()))
+    return f"""\
+{title}
+.param vdd={vdd}
+.param code=10
+.param amp=0
+.param vcm_in=0.9
+.temp {temp}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+vsupply vdd 0 {{vdd}}
+vref vocm 0 0.9
+vcmin cmin 0 {{vcm_in}}
+vd vd 0 dc 0 ac 1 sin(0 {{amp}} {FREQUENCY:g})
+esrcp inp cmin vd 0 0.5
+esrcn inn cmin vd 0 -0.5
+rsrcp inp inp_pin 10k
+rsrcn inn inn_pin 10k
+ndut vdd 0 inp_pin inn_pin outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
+.model dewpa_model dewpa_va {card}
+cloadp outp 0 1p
+cloadn outn 0 1p
+.param distance={{10 - min(code, 10)}}
+vsel1 rs_sel1 0 {{vdd*(floor(distance/4) == 1)}}
+vsel0 rs_sel0 0 {{vdd*(floor(distance/4) == 0)}}
+ven2 sh_en2 0 {{vdd*(distance - 4*floor(distance/4) >= 3)}}
+ven1 sh_en1 0 {{vdd*(distance - 4*floor(distance/4) >= 2)}}
+ven0 sh_en0 0 {{vdd*(distance - 4*floor(distance/4) >= 1)}}
+.control
+pre_osdi {osdi}
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def simulate(directory, name, text):
+    path = os.path.join(directory, f"{name}.sp")
+    log = os.path.join(directory, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
+        if marker in text:
+            raise MeasureError(f"{log}: ngspice reports '{marker}'")
+    if result.returncode != 0:
+        raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
+    return log
+
+
+def nominal_gain(code):
+    return 10**((-5 + 2.5*min(code, 10))/20)
+
+
+def thd_amplitude(directory, osdi, params, vdd, temp):
+    lines = []
+    for code in THD_CODES:
+        for index, vpp in enumerate(AMPLITUDES_VPP):
+            amplitude = vpp/2/nominal_gain(code)
+            lines += [f"alterparam code = {code}", f"alterparam amp = {amplitude:.9g}", "reset",
+                      "tran 1u 6m 0 1u", f"wrdata thd_{code}_{index}.txt v(outp)-v(outn)"]
+    simulate(directory, "thd_amplitude", deck("Dewpa model, THD against amplitude", osdi, params,
+                                              "\n".join(lines), vdd, temp))
+    table = np.zeros((len(AMPLITUDES_VPP), 1 + len(THD_CODES)))
+    table[:, 0] = AMPLITUDES_VPP
+    for column, code in enumerate(THD_CODES, start=1):
+        for index in range(len(AMPLITUDES_VPP)):
+            data = wrdata.read(os.path.join(directory, f"thd_{code}_{index}.txt"))
+            signal = data.vector(data.names[0])
+            table[index, column] = thd(data.scale, signal, FREQUENCY, 4)[0]
+    header = "amplitude_vpp " + " ".join(f"thd_dbc_code{code}" for code in THD_CODES)
+    np.savetxt(os.path.join(directory, "thd_amplitude.txt"), table, fmt="%.6g", header=header, comments="")
+    return table
+
+
+def spectrum(directory, osdi, params, vdd, temp):
+    amplitude = 0.4/2/nominal_gain(10)
+    stop = (SPECTRUM_PERIODS + 2)/FREQUENCY
+    step = 1/(FREQUENCY*SPECTRUM_POINTS)
+    control = "\n".join(["alterparam code = 10", f"alterparam amp = {amplitude:.9g}", "reset",
+                         f"tran {step:.9g} {stop:.9g} 0 {step:.9g}", "wrdata spectrum_wave.txt v(outp)-v(outn)"])
+    simulate(directory, "spectrum", deck("Dewpa model, long spectrum at +20 dB", osdi, params, control, vdd, temp))
+    data = wrdata.read(os.path.join(directory, "spectrum_wave.txt"))
+    time, signal = strictly_increasing(data.scale, data.vector(data.names[0]))
+    start = time[-1] - SPECTRUM_PERIODS/FREQUENCY
+    count = SPECTRUM_PERIODS*SPECTRUM_POINTS
+    uniform, _ = resample(time, signal, start, time[-1], count, FREQUENCY)
+    magnitude = np.abs(np.fft.rfft(uniform))*2/count
+    fundamental = magnitude[SPECTRUM_PERIODS]
+    if not fundamental > 0:
+        raise MeasureError("the spectrum's fundamental is zero")
+    with np.errstate(divide="ignore"):
+        level = 20*np.log10(np.maximum(magnitude, 1e-30)/fundamental)
+    frequency = np.arange(len(magnitude))*FREQUENCY/SPECTRUM_PERIODS
+    np.savetxt(os.path.join(directory, "spectrum.txt"), np.column_stack([frequency, level]), fmt="%.6g",
+               header="frequency_hz level_dbc", comments="")
+    harmonics = {h: level[h*SPECTRUM_PERIODS] for h in range(2, 10)}
+    total = 10*np.log10(sum(10**(value/10) for value in harmonics.values()))
+    others = [value for bin_, value in enumerate(level[1:], start=1) if bin_ % SPECTRUM_PERIODS]
+    return {"fundamental_v": fundamental, "thd_dbc": total, "h2_dbc": harmonics[2], "h3_dbc": harmonics[3],
+            "floor_dbc": float(np.median(others))}
+
+
+def gain_input_cm(directory, osdi, params, vdd, temp):
+    lines = []
+    for code in THD_CODES:
+        for index, level in enumerate(INPUT_CM):
+            lines += [f"alterparam code = {code}", f"alterparam vcm_in = {level}", "reset", "ac lin 1 1k 1k",
+                      f"let gain_{code}_{index} = db((v(outp) - v(outn))/(v(inp_pin) - v(inn_pin)))",
+                      f"print gain_{code}_{index}"]
+    log = simulate(directory, "gain_input_cm", deck("Dewpa model, gain against input common mode", osdi, params,
+                                                    "\n".join(lines), vdd, temp))
+    names = [f"gain_{code}_{index}" for code in THD_CODES for index in range(len(INPUT_CM))]
+    values = read_figures(log, names)
+    table = np.zeros((len(INPUT_CM), 1 + len(THD_CODES)))
+    table[:, 0] = INPUT_CM
+    for column, code in enumerate(THD_CODES, start=1):
+        for index in range(len(INPUT_CM)):
+            table[index, column] = values[f"gain_{code}_{index}"]
+    header = "input_cm_v " + " ".join(f"gain_db_code{code}" for code in THD_CODES)
+    np.savetxt(os.path.join(directory, "gain_input_cm.txt"), table, fmt="%.6g", header=header, comments="")
+    return table
+
+
+def document(path, params_path, corner, outcomes):
+    lines = [
+        "Records on the behavioural model",
+        "================================",
+        "",
+        ".. Written by ``make records`` (measure/records.py). Edit the script, not this file.",
+        "",
+        "These records run the Verilog-A model (``model/dewpa.va``), not the transistors, because they",
+        "are too long for CI. The parameter set is the one that the ``model`` bench extracted from",
+        f"block runs on the extracted core at the {corner} corner (``{params_path}``). Every record",
+        "drives the model through 10 k per side and loads each output with 1 pF. The data are in",
+        "``build/records/``. Run them with::",
+        "",
+        "    make records",
+        "",
+    ]
+    for title, body in outcomes:
+        lines += [title, "-"*len(title), ""] + body + [""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).rstrip() + "\n")
+
+
+def table_rst(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("="*width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    return out + [rule]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.records", description=__doc__)
+    parser.add_argument("--params", required=True, help="params.txt of a model bench run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--osdi", default="build/model/dewpa.osdi")
+    parser.add_argument("--out", default="build/records")
+    parser.add_argument("--doc", default="doc/model_records.rst")
+    options = parser.parse_args(arguments)
+    os.makedirs(options.out, exist_ok=True)
+    directory = os.path.abspath(options.out)
+    osdi = os.path.abspath(options.osdi)
+    params = read_params(options.params)
+    if not os.path.isfile(osdi):
+        raise MeasureError(f"{osdi}: no compiled model; run make model")
+    card = ", ".join(f"{name} = {value:.4g}" for name, value in sorted(params.items()))
+
+    outcomes = [("Parameter set", [f"Extracted at {options.corner} ({options.vdd:g} V, {options.temp:g} C): {card}."])]
+    failed = False
+
+    try:
+        table = thd_amplitude(directory, osdi, params, options.vdd, options.temp)
+        rows = [[f"{row[0]:g}"] + [f"{value:.1f}" for value in row[1:]] for row in table]
+        body = ["THD (harmonics 2 to 9) of the differential output at 1 kHz, over the last four of six",
+                "periods, at +20 dB (code 10) and -5 dB (code 0). The amplitude is the output's, peak to",
+                "peak, and the input is set from the nominal gain. Data: ``build/records/thd_amplitude.txt``.",
+                ""] + table_rst(["output (Vpp)", "THD code 10 (dBc)", "THD code 0 (dBc)"], rows)
+    except MeasureError as error:
+        failed = True
+        body = [f"The record failed: {error}"]
+    outcomes.append(("THD against amplitude", body))
+
+    try:
+        figures = spectrum(directory, osdi, params, options.vdd, options.temp)
+        body = [f"Code 10, 400 mVpp at the output, {SPECTRUM_PERIODS} periods of 1 kHz after two to settle, one",
+                f"rectangular FFT of {SPECTRUM_PERIODS*SPECTRUM_POINTS} points. Data: ``build/records/spectrum.txt``.",
+                ""] + table_rst(["figure", "value"], [
+                    ["fundamental (V)", f"{figures['fundamental_v']:.4f}"],
+                    ["THD, harmonics 2 to 9 (dBc)", f"{figures['thd_dbc']:.1f}"],
+                    ["second harmonic (dBc)", f"{figures['h2_dbc']:.1f}"],
+                    ["third harmonic (dBc)", f"{figures['h3_dbc']:.1f}"],
+                    ["median of the other bins (dBc)", f"{figures['floor_dbc']:.1f}"]])
+    except MeasureError as error:
+        failed = True
+        body = [f"The record failed: {error}"]
+    outcomes.append(("Long spectrum", body))
+
+    try:
+        table = gain_input_cm(directory, osdi, params, options.vdd, options.temp)
+        rows = [[f"{row[0]:.2f}"] + [f"{value:.3f}" for value in row[1:]] for row in table]
+        body = ["Gain at 1 kHz against the input common mode, with the output reference at 0.9 V. The",
+                "model's input range comes from its headroom parameters (vds1_min and vs_min), which are",
+                "design estimates and not extracted, so the edges of this record are estimates.",
+                "Data: ``build/records/gain_input_cm.txt``.", ""] + table_rst(
+                    ["input common mode (V)", "gain code 10 (dB)", "gain code 0 (dB)"], rows)
+    except MeasureError as error:
+        failed = True
+        body = [f"The record failed: {error}"]
+    outcomes.append(("Gain against input common mode", body))
+
+    document(options.doc, options.params, options.corner, outcomes)
+    if failed:
+        raise MeasureError(f"a record failed; see {options.doc}")
+    return []
+
+
+if __name__ == "__main__":
+    from .cli import run
+    sys.exit(run("measure.records", main))

@@ -1,0 +1,135 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure.cli import run
+from measure.wrdata import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+KNOWN = {
+    "rfol": 400.0, "mirror": 0.99, "gs": 3e-9, "rl": 880e3, "rc": 2.2e6, "rsh0": 2.95e6,
+    "rsh1": 2.2e6, "rsh2": 1.66e6, "go7": 1.5e-9, "cout": 0.3e-12, "fboost": 210e3,
+    "vgs1": 0.33, "vsg3": 0.5, "cm_gain": 2000.0, "cm_pole": 10.0, "cm_offset": 1e-4,
+    "k2": 0.01, "k3": -0.02, "vsd7_min": 0.1, "vedge": 0.03, "irest": 2.8e-6,
+}
+STRINGS = (99e3, 313.5e3, 990e3)
+VDD = 1.8
+VOCM = 0.9
+
+
+def step(x, width):
+    return 0.5 + 0.5*np.tanh(x/width)
+
+
+def synthetic():
+    """Block results of a circuit that behaves exactly as the model with KNOWN parameters."""
+    p = KNOWN
+    admittance = [2/r + p["gs"] for r in STRINGS]
+    gfol = 1/p["rfol"]
+    out = 0.9
+    i7 = out*(1/p["rl"] + p["go7"]) - p["go7"]*VDD
+    i3 = i7/p["mirror"]
+    steer = i3 - 0.5e-6
+    block = {"vdd": VDD, "vocm": VOCM, "op_outp": out, "op_outn": out,
+             "op_vcm": VOCM + p["cm_offset"] - steer*p["rl"]*p["mirror"]/p["cm_gain"],
+             "op_vcmfb": 1.1, "op_idd": 2e-6 + p["irest"] + 2*i3 + 2*i7,
+             "op_inp": 0.9, "op_sp": 0.9 - p["vgs1"], "op_xp": VDD - p["vsg3"]}
+
+    low = p["cm_gain"]/(1 + p["cm_gain"])
+    high = 1/(1 + 1j*5e3/(p["cm_gain"]*p["cm_pole"]))
+    block.update(cm_h_lo_re=low, cm_h_lo_im=0.0, cm_h_hi_re=high.real, cm_h_hi_im=high.imag,
+                 cm_f_lo=10.0, cm_f_hi=5e3)
+
+    vs = 1/(gfol + admittance[2])
+    block.update(inj_vs_re=vs, inj_vs_im=0.0, inj_i_re=-p["mirror"]*gfol*vs, inj_i_im=0.0)
+    vs = gfol/(gfol + p["gs"])
+    block.update(cmin_vs_re=vs, cmin_i_re=p["mirror"]*p["gs"]*vs)
+    for coarse, y in enumerate(admittance):
+        vs = 0.5/(1 + p["rfol"]*y)
+        block[f"gm{coarse}_vs_re"] = vs
+        block[f"gm{coarse}_i_re"] = p["mirror"]*y*vs
+    lag = block["gm0_i_re"]/(1 + 1j*100e3/p["fboost"])
+    block.update(gm0_lo_re=block["gm0_i_re"], gm0_lo_im=0.0, gm0_hi_re=lag.real, gm0_hi_im=lag.imag,
+                 gm_f_hi=100e3)
+
+    conductance = 1/p["rc"]
+    block["load0_re"] = 0.5/p["rl"] + conductance
+    for fine in range(1, 4):
+        conductance += 1/p[f"rsh{fine - 1}"]
+        block[f"load{fine}_re"] = 0.5/p["rl"] + conductance
+    block.update(load_cm_re=1/p["rl"], load_cm_on_re=1/p["rl"] + p["go7"],
+                 load0_im=2*math.pi*100e3*0.5*p["cout"], load_f_hi=100e3)
+
+    vid = np.arange(-0.06, 0.0601, 0.002)
+    signal = p["mirror"]*admittance[0]*vid/(2*(1 + p["rfol"]*admittance[0]))
+    current = signal/p["mirror"]
+
+    def side(i):
+        return p["mirror"]*(i3 + i + p["k2"]*i**2/i3 + p["k3"]*i**3/i3**2) - i7
+
+    sweep = np.column_stack([vid, side(current), side(-current)])
+
+    volts = np.arange(out, VDD + 1e-9, 0.001)
+    network = -(volts - out)/p["rl"]
+    push = i7*step(VDD - volts - p["vsd7_min"], p["vedge"])/step(VDD - out - p["vsd7_min"], p["vedge"])
+    headroom = np.column_stack([volts, network + push, network])
+    return block, sweep, headroom
+
+
+def test_known_parameters_come_back():
+    block, sweep, headroom = synthetic()
+    params = model.extract(block, sweep, headroom)
+    for name, value in KNOWN.items():
+        tolerance = 0.03 if name in ("vsd7_min", "vedge") else 1e-3
+        assert params[name] == pytest.approx(value, rel=tolerance, abs=1e-15), name
+    # the switches are folded into the strings
+    assert 2*params["rs1"] == pytest.approx(STRINGS[0], rel=1e-4)
+    assert 2*(params["rs1"] + params["rs2"]) == pytest.approx(STRINGS[1], rel=1e-4)
+    assert 2*(params["rs1"] + params["rs2"] + params["rs3"]) == pytest.approx(STRINGS[2], rel=1e-4)
+
+
+def test_swapped_injection_sign_fails():
+    block, sweep, headroom = synthetic()
+    block["inj_vs_re"] = -block["inj_vs_re"]
+    with pytest.raises(MeasureError):
+        model.extract(block, sweep, headroom)
+
+
+def test_missing_block_result_fails():
+    block, sweep, headroom = synthetic()
+    del block["load2_re"]
+    with pytest.raises(MeasureError, match="load2_re"):
+        model.extract(block, sweep, headroom)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(MeasureError, match="op_idd"):
+        model.extract_from_runs(CASES / "model_garbled")
+
+
+def test_cut_off_runs_fail():
+    with pytest.raises(MeasureError, match="no value for"):
+        model.extract_from_runs(CASES / "model_missing")
+
+
+def test_short_sweep_fails():
+    with pytest.raises(MeasureError, match="rows"):
+        model.sweep_curve(CASES / "model_missing")
+
+
+def test_command_exits_non_zero_without_the_model(tmp_path):
+    arguments = ["--dir", str(tmp_path), "--header", str(tmp_path / "h.spice"),
+                 "--netlist", str(tmp_path / "n.spice"), "--osdi", str(tmp_path / "none.osdi")]
+    assert run("measure.model", model.main, arguments) == 1
+
+
+def test_decoder_table():
+    assert model.control_bits(10) == (0, 1, 0, 0, 0)
+    assert model.control_bits(7) == (0, 1, 1, 1, 1)
+    assert model.control_bits(5) == (1, 0, 0, 0, 1)
+    assert model.control_bits(0) == (0, 0, 0, 1, 1)
+    assert model.control_bits(15) == model.control_bits(10)

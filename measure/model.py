@@ -105,13 +105,19 @@ def extract(block, sweep, headroom):
     params["mirror"] = mirror
     params["gs"] = max(gs, 0.0)
 
-    # R_S of each coarse setting from the differential transconductance with the outputs held
+    # R_S of each coarse setting from the differential transconductance with the outputs held,
+    # and the follower's own gain from how far S falls short of the input
     strings = []
+    gains = []
     for coarse in range(3):
         admittance = block[f"gm{coarse}_i_re"]/(mirror*block[f"gm{coarse}_vs_re"])
         if admittance <= params["gs"]:
             raise MeasureError(f"coarse setting {coarse}: admittance at S {admittance:.4g} S is not above g_S")
         strings.append(2/(admittance - params["gs"]))
+        gains.append(2*block[f"gm{coarse}_vs_re"]*(1 + rfol*admittance))
+    params["afol"] = float(np.mean(gains))
+    if not 0.9 < params["afol"] < 1.01:
+        raise MeasureError(f"follower gain {params['afol']:.4g} is out of range")
     if not strings[0] < strings[1] < strings[2]:
         raise MeasureError(f"R_S does not rise with the coarse setting: {strings}")
     # the switches are folded into the strings, exact for the three decoder states
@@ -144,7 +150,7 @@ def extract(block, sweep, headroom):
 
     # operating point: follower offset, X, supply current and the common-mode offset
     vdd = block["vdd"]
-    params["vgs1"] = block["op_inp"] - block["op_sp"]
+    params["vgs1"] = params["afol"]*block["op_inp"] - block["op_sp"]
     params["vsg3"] = vdd - block["op_xp"]
     i7 = 0.5*(block["op_outp"] + block["op_outn"])*(1/rl + params["go7"]) - params["go7"]*vdd
     i3 = i7/mirror

@@ -219,8 +219,10 @@ def main(arguments=None):
         rows = [[f"{row[0]:g}"] + [f"{value:.1f}" for value in row[1:]] for row in table]
         body = ["THD (harmonics 2 to 9) of the differential output at 1 kHz, over the last four of six",
                 "periods, at +20 dB (code 10) and -5 dB (code 0). The amplitude is the output's, peak to",
-                "peak, and the input is set from the nominal gain. Data: ``build/records/thd_amplitude.txt``.",
-                ""] + table_rst(["output (Vpp)", "THD code 10 (dBc)", "THD code 0 (dBc)"], rows)
+                "peak, and the input is set from the nominal gain. At code 0 an output of 0.8 Vpp or more",
+                "needs 1.4 Vpp or more at the input, which takes S into the estimated headroom of the I2",
+                "sink (vs_min), so those points show an estimated input range, not an extracted one.",
+                "Data: ``build/records/thd_amplitude.txt``.", ""] + table_rst(["output (Vpp)", "THD code 10 (dBc)", "THD code 0 (dBc)"], rows)
     except MeasureError as error:
         failed = True
         body = [f"The record failed: {error}"]

@@ -36,7 +36,8 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     parameter real cout = 0 from [0:inf);
     parameter real go7 = 0 from [0:inf);
 
-    // transconductor: follower resistance 1/(gm1*T), conductance at S, mirror ratio
+    // transconductor: follower gain and resistance 1/(gm1*T), conductance at S, mirror ratio
+    parameter real afol = 1.0 from (0:inf);
     parameter real rfol = 100 from (0:inf);
     parameter real gs = 0 from [0:inf);
     parameter real mirror = 1.0 from (0:inf);
@@ -89,15 +90,15 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(ap, an) <+ V(ap, an)*(s0/ron_rs0 + 1e-12);
         I(bp, bn) <+ V(bp, bn)*(s1/ron_rs1 + 1e-12);
 
-        // followers: S held at vin - vgs1 through 1/(gm1*T), which grows as M1 loses its Vds
+        // followers: S held at afol*vin - vgs1 through 1/(gm1*T), which grows as M1 loses its Vds
         fin_p = `step(V(vdd, inp) + vgs1 - vsg3 - vds1_min, vedge);
         fin_n = `step(V(vdd, inn) + vgs1 - vsg3 - vds1_min, vedge);
         gfol = 1/rfol;
-        ip = gfol*fin_p*(V(inp, vss) - vgs1 - V(sp, vss));
-        in = gfol*fin_n*(V(inn, vss) - vgs1 - V(sn, vss));
+        ip = gfol*fin_p*(afol*V(inp, vss) - vgs1 - V(sp, vss));
+        in = gfol*fin_n*(afol*V(inn, vss) - vgs1 - V(sn, vss));
 
         // conductance at S, and the I2 sink as it leaves saturation
-        vs0 = 0.9 - vgs1;
+        vs0 = afol*0.9 - vgs1;
         fs_p = `step(V(sp, vss) - vs_min, vedge);
         fs_n = `step(V(sn, vss) - vs_min, vedge);
         isp = gs*(V(sp, vss) - vs0);

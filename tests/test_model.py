@@ -11,7 +11,7 @@ from measure.wrdata import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 KNOWN = {
-    "rfol": 400.0, "mirror": 0.99, "gs": 3e-9, "rl": 880e3, "rc": 2.2e6, "rsh0": 2.95e6,
+    "afol": 0.994, "rfol": 400.0, "mirror": 0.99, "gs": 3e-9, "rl": 880e3, "rc": 2.2e6, "rsh0": 2.95e6,
     "rsh1": 2.2e6, "rsh2": 1.66e6, "go7": 1.5e-9, "cout": 0.3e-12, "fboost": 210e3,
     "vgs1": 0.33, "vsg3": 0.5, "cm_gain": 2000.0, "cm_pole": 10.0, "cm_offset": 1e-4,
     "k2": 0.01, "k3": -0.02, "vsd7_min": 0.1, "vedge": 0.03, "irest": 2.8e-6,
@@ -37,7 +37,7 @@ def synthetic():
     block = {"vdd": VDD, "vocm": VOCM, "op_outp": out, "op_outn": out,
              "op_vcm": VOCM + p["cm_offset"] - steer*p["rl"]*p["mirror"]/p["cm_gain"],
              "op_vcmfb": 1.1, "op_idd": 2e-6 + p["irest"] + 2*i3 + 2*i7,
-             "op_inp": 0.9, "op_sp": 0.9 - p["vgs1"], "op_xp": VDD - p["vsg3"]}
+             "op_inp": 0.9, "op_sp": p["afol"]*0.9 - p["vgs1"], "op_xp": VDD - p["vsg3"]}
 
     low = p["cm_gain"]/(1 + p["cm_gain"])
     high = 1/(1 + 1j*5e3/(p["cm_gain"]*p["cm_pole"]))
@@ -46,10 +46,10 @@ def synthetic():
 
     vs = 1/(gfol + admittance[2])
     block.update(inj_vs_re=vs, inj_vs_im=0.0, inj_i_re=-p["mirror"]*gfol*vs, inj_i_im=0.0)
-    vs = gfol/(gfol + p["gs"])
+    vs = p["afol"]*gfol/(gfol + p["gs"])
     block.update(cmin_vs_re=vs, cmin_i_re=p["mirror"]*p["gs"]*vs)
     for coarse, y in enumerate(admittance):
-        vs = 0.5/(1 + p["rfol"]*y)
+        vs = 0.5*p["afol"]/(1 + p["rfol"]*y)
         block[f"gm{coarse}_vs_re"] = vs
         block[f"gm{coarse}_i_re"] = p["mirror"]*y*vs
     lag = block["gm0_i_re"]/(1 + 1j*100e3/p["fboost"])
@@ -65,7 +65,7 @@ def synthetic():
                  load0_im=2*math.pi*100e3*0.5*p["cout"], load_f_hi=100e3)
 
     vid = np.arange(-0.06, 0.0601, 0.002)
-    signal = p["mirror"]*admittance[0]*vid/(2*(1 + p["rfol"]*admittance[0]))
+    signal = p["mirror"]*admittance[0]*p["afol"]*vid/(2*(1 + p["rfol"]*admittance[0]))
     current = signal/p["mirror"]
 
     def side(i):

@@ -232,6 +232,10 @@ def main(arguments=None):
         figures = spectrum(directory, osdi, params, options.vdd, options.temp)
         body = [f"Code 10, 400 mVpp at the output, {SPECTRUM_PERIODS} periods of 1 kHz after two to settle, one",
                 f"rectangular FFT of {SPECTRUM_PERIODS*SPECTRUM_POINTS} points. Data: ``build/records/spectrum.txt``.",
+                "The model's curve holds only the transconductor's distortion, from its sweep with the",
+                "outputs held, and the model has neither noise nor mismatch, so the even harmonics and the",
+                "floor are numerical. Distortion from the output swing (M7 and the load resistors) is not",
+                "in the model, so these figures sit below those of the thd_high testbench on the transistors.",
                 ""] + table_rst(["figure", "value"], [
                     ["fundamental (V)", f"{figures['fundamental_v']:.4f}"],
                     ["THD, harmonics 2 to 9 (dBc)", f"{figures['thd_dbc']:.1f}"],

@@ -40,7 +40,7 @@ extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`). The schematic f
 come from `signoff sim signoff/dewpa.toml ... --schematic` on the same benches. "Worst"
 is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62, ff_0c_1v98),
 or of 16 fixed-seed mismatch samples at tt where the row says so. The behavioural model
-is not built yet.
+has its own section below.
 
 | Figure | Specification | Schematic, worst | Extracted, tt | Extracted, worst | Where (extracted) | Bench |
 |---|---|---|---|---|---|---|
@@ -106,9 +106,26 @@ the gain and walk benches at tt, with the core extracted.
 
 ![Walk through the codes](doc/walk.png)
 
-Still open, and listed in `signoff/pending`: the Verilog-A model and its agreement
-row, the decoder's self-checking testbench, reset test and OpenROAD flow, and the
-planted faults in the model and the logic. The corner crossings were run once outside
+### Behavioural model
+
+`model/dewpa.va` is a Verilog-A model of the whole amplifier (module `dewpa_va`, built
+by `make model` with OpenVAF into `build/model/dewpa.osdi`). Its gain is the load
+network over R_S, with the follower's gain and resistance, the conductance at S and the
+mirror ratio. The `model` bench (`python3 -m measure.model`) takes every parameter from
+block runs on the extracted core at the corner, runs the model and the transistors at
+every code, and prints both figures below. The records too long for CI are in
+`doc/model_records.rst` (`make records`).
+
+| Corner | model against transistors (at most 0.2 dB) | model gain error (at most 0.5 dB) |
+|---|---|---|
+| tt | 0.003 dB | 0.070 dB |
+| ss_0c_1v62 | 0.003 dB | 0.077 dB |
+| ss_85c_1v62 | 0.003 dB | 0.068 dB |
+| ff_85c_1v62 | 0.004 dB | 0.141 dB |
+| ff_0c_1v98 | 0.004 dB | 0.083 dB |
+
+Still open, and listed in `signoff/pending`: the decoder's self-checking testbench,
+reset test and OpenROAD flow, and the planted fault in the logic. The corner crossings were run once outside
 CI (`doc/corner_crossings.rst`), and every row holds there.
 
 ## Ports
@@ -148,7 +165,7 @@ at `$PDK_ROOT/sky130A`.
 means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints. `signoff/core.toml` (the drawn core: DRC, LVS, extraction and its gain
 row) and `signoff/schematic_only.toml` end SIGNOFF PASS, and `signoff/dewpa.toml` ends
-SIGNOFF OPEN on the model, the decoder's bench and flow rows.
+SIGNOFF OPEN on the decoder's bench and flow rows.
 
 ## Files
 
@@ -160,7 +177,8 @@ SIGNOFF OPEN on the model, the decoder's bench and flow rows.
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
 | `scripts/` | decoder synthesis and its SPICE netlist generator, the capm.10 check, the wiring figure and the plots |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
-| `measure/` | THD, gain from sine fits, and phase margin from double injection |
+| `model/dewpa.va` | Verilog-A model of the amplifier |
+| `measure/` | THD, gain from sine fits, phase margin from double injection, the model's parameter extraction and its records |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | design review, design failures, corner crossings |
-| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (two in circuits, one in the layout) |
+| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (two in circuits, two in the layout) |

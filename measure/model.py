@@ -25,14 +25,6 @@ BLOCK_NAMES = [
     "load0_re", "load0_im", "load1_re", "load2_re", "load3_re", "load_f_hi",
 ]
 
-# decoder outputs of each code: rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0
-def control_bits(code):
-    code = min(code, 10)
-    distance = 10 - code
-    coarse, fine = divmod(distance, 4)
-    return (int(coarse == 1), int(coarse == 0), int(fine >= 3), int(fine >= 2), int(fine >= 1))
-
-
 # Result files
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

@@ -2,13 +2,12 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from . import wrdata
-from .model import FIGURE, MeasureError, read_figures
+from .model import FIGURE, MeasureError, read_figures, simulate
 from .thd import thd
 from .waveform import resample, strictly_increasing
 
@@ -70,23 +69,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-
-def simulate(directory, name, text):
-    path = os.path.join(directory, f"{name}.sp")
-    log = os.path.join(directory, f"{name}.log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
-        if marker in text:
-            raise MeasureError(f"{log}: ngspice reports '{marker}'")
-    if result.returncode != 0:
-        raise MeasureError(f"{log}: ngspice exited with {result.returncode}")
-    return log
 
 
 def nominal_gain(code):

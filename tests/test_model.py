@@ -126,10 +126,3 @@ def test_command_exits_non_zero_without_the_model(tmp_path):
                  "--netlist", str(tmp_path / "n.spice"), "--osdi", str(tmp_path / "none.osdi")]
     assert run("measure.model", model.main, arguments) == 1
 
-
-def test_decoder_table():
-    assert model.control_bits(10) == (0, 1, 0, 0, 0)
-    assert model.control_bits(7) == (0, 1, 1, 1, 1)
-    assert model.control_bits(5) == (1, 0, 0, 0, 1)
-    assert model.control_bits(0) == (0, 0, 0, 1, 1)
-    assert model.control_bits(15) == model.control_bits(10)

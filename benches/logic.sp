@@ -40,10 +40,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save inp inn outp outn rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0
+save vdd inp inn outp outn rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0
 run
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata wave.txt vin vout v(rs_sel1) v(rs_sel0) v(sh_en2) v(sh_en1) v(sh_en0)
+wrdata wave.txt vin vout v(vdd) v(rs_sel1) v(rs_sel0) v(sh_en2) v(sh_en1) v(sh_en0)
 .endc
 .end

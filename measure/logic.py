@@ -32,13 +32,16 @@ EDGE = 100e-9
 TOLERANCE_DB = 1.0
 # controls are read this long after an rst_n fall, past the 100 ns bridge edges
 RESET_SAMPLE_DELAY = 2e-6
-SIMULATION_TIMEOUT = 600
 
 # event times within a state
 LOAD_RISE = 0.05e-3
 LOAD_FALL = 0.10e-3
 RESET_EDGE = 0.15e-3
 PINS_MOVE = 0.20e-3
+
+# ngspice runs on with a warning when d_cosim finds no Verilog ports, so that counts too
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|mismatched XSPICE/co-simulator|Icarus shim failed|"
+                           r"could not|cannot open|can't open", re.IGNORECASE)
 
 PINS = ["gain_code3", "gain_code2", "gain_code1", "gain_code0", "gain_load", "rst_n"]
 CONTROLS = ["rs_sel1", "rs_sel0", "sh_en2", "sh_en1", "sh_en0"]
@@ -159,11 +162,7 @@ def reset_edges(states):
 def run_tool(command, folder, log_name):
     if shutil.which(command[0]) is None:
         raise MeasureError(f"{command[0]} is not on PATH")
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=SIMULATION_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{' '.join(command)} did not finish in {SIMULATION_TIMEOUT} s") from None
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / log_name).write_text(result.stdout + result.stderr)
     return result
 
@@ -209,8 +208,7 @@ def simulate(folder, states):
         wave.unlink()
 
     result = run_tool(["ngspice", "-b", "logic.sp"], folder, "ngspice.log")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if NGSPICE_ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed (exit {result.returncode}), see {folder / 'ngspice.log'}:\n"
                            + "\n".join(errors[:10]))
@@ -221,14 +219,12 @@ def simulate(folder, states):
 
 
 def check(table, states, report):
-    vectors = ["vin", "vout"] + [f"v({name})" for name in CONTROLS]
-    time, signal_in, signal_out, *controls = strictly_increasing(
+    vectors = ["vin", "vout", "v(vdd)"] + [f"v({name})" for name in CONTROLS]
+    time, signal_in, signal_out, supply, *controls = strictly_increasing(
         table.scale, *(table.vector(name) for name in vectors))
-    vdd = float(np.max(np.concatenate(controls)))
-    if not 1.0 < vdd < 2.5:
-        raise MeasureError(f"control ports never reach a logic high (largest {vdd:.3g} V)")
 
     def pattern_at(instant):
+        vdd = float(np.interp(instant, time, supply))
         levels = [float(np.interp(instant, time, control)) / vdd for control in controls]
         return tuple(1 if level > 0.9 else 0 if level < 0.1 else None for level in levels)
 

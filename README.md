@@ -111,6 +111,30 @@ row, the decoder's self-checking testbench, reset test and OpenROAD flow, and th
 planted faults in the model and the logic. The corner crossings were run once outside
 CI (`doc/corner_crossings.rst`), and every row holds there.
 
+### The decoder bench
+
+The `logic` bench (`python3 -m measure.logic`) runs the decoder's RTL in Icarus Verilog
+inside ngspice (`d_cosim`) and lets it drive the Verilog-A model of the amplifier through
+bridges with 100 ns edges. The decoder pins come from PWL sources, a 1 kHz sine feeds
+the model through 10 k per side, and each output carries 1 pF. The bench loads all
+sixteen codes, moves the code pins while gain_load is low, follows them while gain_load
+is high, and drops rst_n in the middle of a hold. In every state the gain, fitted over
+one period, must lie within 1 dB of its code's nominal, which keeps it 1.5 dB clear of
+either neighbouring code. The decoder's outputs must also read code 0 2 µs after rst_n
+falls. An Icarus testbench (`tb/dewpa_decoder_reset_tb.sv`) starts with every input
+unknown, and then floating, asserts rst_n and counts the output bits that are X or Z,
+also after rst_n is released with gain_load low and the code pins unknown.
+
+| Figure | Limit | Value |
+|---|---|---|
+| failed checks | 0 | 0 |
+| checks | at least 16 | 28 |
+| output bits X or Z after reset | 0 | 0 (50 samples of 5 bits) |
+| planted fault, clamp of codes above 10 removed | caught | 6 failed checks |
+
+The bench needs the compiled model (`build/model/dewpa.osdi`, from `make model`) and
+Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -159,6 +183,7 @@ SIGNOFF OPEN on the model, the decoder's bench and flow rows.
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
 | `scripts/` | decoder synthesis and its SPICE netlist generator, the capm.10 check, the wiring figure and the plots |
+| `tb/` | the decoder's reset testbench and the wrapper that packs its pins for `d_cosim` |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `measure/` | THD, gain from sine fits, and phase margin from double injection |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |

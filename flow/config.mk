@@ -1,0 +1,18 @@
+# Dewpa decoder through the stock ORFS flow on sky130hd
+
+export DESIGN_NAME = dewpa_decoder
+export PLATFORM = sky130hd
+
+# The flow places the netlist that the analog testbenches simulate, so it skips
+# its own synthesis.
+export SYNTH_NETLIST_FILES = $(DEWPA_ROOT)/build/decoder/dewpa_decoder.v
+export SDC_FILE = $(DEWPA_ROOT)/flow/constraint.sdc
+
+export DIE_AREA = 0 0 50 50
+export CORE_AREA = 5 5 45 45
+
+# repair at both ends of the library, not at typical alone
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1

@@ -37,8 +37,12 @@ build/decoder/dewpa_decoder.v: rtl/dewpa_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p $(@D)
 	yosys -q -c scripts/synth_decoder.tcl -l build/decoder/yosys.log
 
-build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder_spice.py
-	$(PYTHON) scripts/decoder_spice.py $< $@
+# OpenROAD writes the ports sorted, with the supplies last
+build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder_cdl.tcl
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) openroad -no_init -exit scripts/decoder_cdl.tcl >build/decoder/openroad.log 2>&1 \
+		|| { tail -n 20 build/decoder/openroad.log; exit 1; }
+	@grep -q '^\.SUBCKT dewpa_decoder ' $@
 
 # core layout; Magic writes the GDS, never committed
 layout: build/layout/dewpa_core.gds

@@ -37,7 +37,7 @@ build/decoder/dewpa_decoder.v: rtl/dewpa_decoder.sv scripts/synth_decoder.tcl
 	@mkdir -p $(@D)
 	yosys -q -c scripts/synth_decoder.tcl -l build/decoder/yosys.log
 
-# OpenROAD writes the ports sorted, with the supplies last
+# OpenROAD writes the ports in name order, bus bits from 0, and the top level follows it
 build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder_cdl.tcl
 	@rm -f $@
 	PDK_ROOT=$(PDK_ROOT) openroad -no_init -exit scripts/decoder_cdl.tcl >build/decoder/openroad.log 2>&1 \

@@ -106,8 +106,33 @@ the gain and walk benches at tt, with the core extracted.
 
 ![Walk through the codes](doc/walk.png)
 
+### The decoder's flow
+
+`python3 flow/run.py` takes the synthesised decoder through the stock OpenROAD flow
+(ORFS on sky130hd, with `flow/config.mk` and `flow/constraint.sdc`) and keeps every
+output under `build/flow/`. The flow repairs at the kit's slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) libraries with a hold margin of 0.1 ns. The script then times
+the routed database with its extracted parasitics at each library alone, derated by
+5 % early and late (`flow/sta.tcl`). gain_load is timed as the latches' clock at
+10 MHz, and gain_code and rst_n may change from its falling edge on, which makes the
+hold check the tight one. It is the `flow` bench of `signoff/dewpa.toml` and takes
+about 50 s.
+
+| Item | Value |
+|---|---|
+| die | 50 µm by 50 µm, 20 % of the core filled |
+| cells | 31: 13 from synthesis, 5 input, 5 output, 5 hold and 3 clock buffers (16 taps aside) |
+| route violations | 0 |
+| setup slack, slow and fast | 28.893 ns, 29.635 ns |
+| hold slack, slow and fast | 0.848 ns, 0.280 ns |
+| derate | 5 % |
+
+The analog testbenches simulate the synthesised netlist of 13 cells, which `make
+decoder` writes with OpenROAD's `write_cdl` against the kit's SPICE cells. The buffers
+that the flow adds are not in it.
+
 Still open, and listed in `signoff/pending`: the Verilog-A model and its agreement
-row, the decoder's self-checking testbench, reset test and OpenROAD flow, and the
+row, the decoder's self-checking testbench and reset test, and the
 planted faults in the model and the logic. The corner crossings were run once outside
 CI (`doc/corner_crossings.rst`), and every row holds there.
 
@@ -140,15 +165,15 @@ whole circuit on transistors with the core extracted. `make test` is what CI run
 258 s of wall time from a clean clone with an empty HOME.
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,
-`xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout` and
-Python 3 with numpy, scipy, pytest, matplotlib and the klayout module. The PDK is found
+`xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout`,
+`openroad` with the ORFS flow at `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module. The PDK is found
 at `$PDK_ROOT/sky130A`.
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints. `signoff/core.toml` (the drawn core: DRC, LVS, extraction and its gain
 row) and `signoff/schematic_only.toml` end SIGNOFF PASS, and `signoff/dewpa.toml` ends
-SIGNOFF OPEN on the model, the decoder's bench and flow rows.
+SIGNOFF OPEN on the model and the decoder's bench rows.
 
 ## Files
 
@@ -158,7 +183,8 @@ SIGNOFF OPEN on the model, the decoder's bench and flow rows.
 | `layout/dewpa_core.tcl` | Magic script that draws the core, with its matching, straps and labels |
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
-| `scripts/` | decoder synthesis and its SPICE netlist generator, the capm.10 check, the wiring figure and the plots |
+| `scripts/` | decoder synthesis and its SPICE netlist, the capm.10 check, the wiring figure and the plots |
+| `flow/` | the decoder's OpenROAD flow: configuration, constraints, timing at the slow and fast libraries, and the script that runs them |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `measure/` | THD, gain from sine fits, and phase margin from double injection |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |

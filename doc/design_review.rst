@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any circuit was drawn, and each
 fault was worked through as a concrete case at its worst corner. The layout plan was
 read the same way later (DR-8 to DR-12), and the cases that drawing the core and
-running the corner crossings raised follow them (DR-13 to DR-15). The table keeps the
+running the corner crossings raised follow them (DR-13 to DR-15). The model, the
+decoder's bench and its flow brought DR-16 to DR-23. The table keeps the
 result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
 The last column names the run or row that now covers the case.
 
@@ -171,3 +172,78 @@ The last column names the run or row that now covers the case.
      - Row s_node_resistance at ss_0c_1v62_rlow and ss_0c_1v98_rlow in
        ``signoff/schematic_only.toml`` (170 MΩ and 184 MΩ), and the crossing runs in
        ``doc/corner_crossings.rst``.
+   * - DR-16
+     - A model that took its gains from the whole circuit would agree with the
+       transistors by construction and catch nothing, and a slip in a block would
+       leave it unmoved.
+     - serious
+     - The ``model`` bench runs blocks alone (transconductance at each coarse setting
+       with the outputs held, the load at each fine setting, the follower, S and the
+       output headroom) and builds every code's gain from the model's equations. Its
+       extraction has known-answer tests that fail on a factor of 2 or a swapped sign.
+     - Rows model_agreement and model_gain_error at every corner, ``tests/test_model.py``,
+       and the planted fault rs_unit_missing (one unit fewer in one R_S string of the
+       drawn core), caught by model_gain_error.
+   * - DR-17
+     - The follower's own gain (about 0.994) is not 1/(gm1·T), so a model with only the
+       injected resistance reads 0.05 dB off at every code.
+     - minor
+     - The model carries the follower gain ``afol`` as a parameter of its own, taken
+       from how far S falls short of the input in the transconductance runs.
+     - Row model_agreement (0.003 dB at tt).
+   * - DR-18
+     - Codes 11 to 15 without the clamp give a distance 10 - code that wraps to 11 to
+       15, so R_S opens to 1 MΩ with every shunt on, and the gain falls to -7.5 dB to
+       0 dB where +20 dB is expected.
+     - serious
+     - The decoder clamps the held code to 10 before decoding.
+     - The ``logic`` bench loads codes 11 to 15 (and 12 again after a reset), and the
+       planted fault code_clamp_missing, caught by logic_failures (6 failed checks).
+   * - DR-19
+     - Reset in the middle of a hold, or a gain_load pulse while rst_n is low, could
+       leave a latch holding its old code if the clear were synchronous to gain_load
+       or gated by it.
+     - serious
+     - The latches clear straight from rst_n (``dlrtp_1``, RESET_B on rst_n), and the
+       synthesis script stops unless all four are wired so.
+     - The ``logic`` bench states "rst_n falls in the hold" and "gain_load pulse with
+       code 7 while rst_n is low", which read -5 dB, and the outputs read code 0 2 µs
+       after rst_n falls.
+   * - DR-20
+     - At power-up every pin may be unknown or floating. A latch that passes X while
+       rst_n is low would leave R_S or a shunt undefined until the first load.
+     - serious
+     - The clear dominates the gate in each latch, and the decode behind the latches
+       is plain logic of the held code alone.
+     - Row logic_reset_unknowns: the Icarus reset test starts with every input X, then
+       Z, and counts unknown output bits while rst_n is low and after its release with
+       gain_load low and the code pins unknown.
+   * - DR-21
+     - Timed as transparent latches with inputs that change while gain_load is high,
+       every input path borrows time through the latch, and setup slack reads zero
+       whatever the margin is.
+     - minor
+     - The constraints launch gain_code and rst_n from the falling edge of gain_load,
+       as the chip drives them, which makes the hold check at that edge the tight one.
+       The flow repairs at the slow and fast libraries with a hold margin.
+     - Rows flow_setup_slack_slow and _fast, flow_hold_slack_slow and _fast, with a
+       5 % derate early and late, on the routed decoder (``flow`` bench).
+   * - DR-22
+     - The decoder's netlist for the analog benches is placed by position. A netlister
+       that orders ports differently from the instance line would swap code bits or
+       supplies without an error.
+     - serious
+     - OpenROAD's ``write_cdl`` writes the netlist against the kit's own cells, with
+       vdd and vss made ports first and a stop on any open pin, and the instance line
+       in ``spice/dewpa.spice`` follows its name order.
+     - Rows walk_all_codes (every code through the pins) and steps_every_corner, which
+       read the same figures as with the earlier netlist (0.068 dB at tt).
+   * - DR-23
+     - Tool runs that end in exit 0 with their work undone: the stock flow with
+       routing violations left, and ngspice with a co-simulation that found no Verilog
+       ports.
+     - minor
+     - ``flow/run.py`` takes the violation count from the router's report and checks
+       it against the router log. ``measure/logic.py`` fails on a co-simulation
+       warning or a failed Icarus shim.
+     - Row flow_route_violations, and the decoder bench's own exit code.

@@ -100,3 +100,53 @@ M1's body landed on the generator cell's substrate
    the top cell, which a hierarchical extraction does not see inside the device cell.
    Sign-off flattens the layout before extraction, and every check of the core here does
    the same.
+
+The model's common-mode loop did nothing
+   The first model limited the CMFB's steering current with a smooth max written as
+   ``ln(1 + limexp(x))``, which flattens for large arguments, so the outputs sat at
+   0.45 V. An algebraic smooth max, ``0.5·(x + sqrt(x² + w²))``, replaced it.
+
+A constant 0.048 dB between the model and the transistors
+   The model's gain sat 0.048 dB off the transistors' at every code of the ``model``
+   bench, because the follower's own gain was left out: S falls short of the input by
+   more than the injected 1/(gm1·T) predicts. ``afol`` (0.9942 at tt) now comes from how
+   far S falls short in the transconductance runs, and the gap is 0.003 dB.
+
+A factor of 2 in the model's second-order term
+   The first derivation of ``k2`` from the transconductor's DC sweep was off by a factor
+   of 2. The known-answer test in ``tests/test_model.py`` caught it before any corner
+   run.
+
+``reset`` dropped an AC magnitude
+   The model deck set the source's AC magnitude with ``alter`` and then called
+   ``reset`` between codes, which restored the netlist's value of zero and ended in a
+   divide error. The AC magnitude now sits in the netlist line.
+
+A fit window one period short
+   The decoder bench first fitted each state's gain over exactly one period (0.5 ms to
+   1.5 ms at 1 kHz). Rounding left 0.99999 periods and the fit refused it. Windows now
+   start at 0.45 ms and hold 1.05 periods.
+
+The co-simulation ran with no decoder
+   With ``decoder.vvp`` missing, ngspice exited 0 and wrote a waveform, and ``d_cosim``
+   only warned "mismatched XSPICE/co-simulator input counts: 6/0". The decoder bench
+   now treats that warning and any failed Icarus shim as an error, so such a run fails
+   and is never read as gain failures.
+
+Setup slack of exactly zero in the decoder's flow
+   The first constraints let gain_code and rst_n change while gain_load was high, so
+   every input path borrowed time through the open latches and the setup slack read
+   0.000 ns, hiding the real margin. The inputs now launch from the falling edge of
+   gain_load, as the chip drives them. Hold became the tight check, and the flow
+   inserted five hold buffers.
+
+write_cdl left the supplies out of the decoder's ports
+   After ``global_connect`` alone, OpenROAD's ``write_cdl`` wrote vdd and vss as inner
+   nets of the subcircuit. ``scripts/decoder_cdl.tcl`` now creates both as ports first,
+   and stops on any open input or supply pin. OpenROAD writes the ports in name order,
+   so the decoder's instance line in ``spice/dewpa.spice`` follows that order.
+
+The stock flow passed with routing violations left
+   With ``DETAILED_ROUTE_END_ITERATION=0`` the flow exited 0 with two shorts listed in
+   ``5_route_drc.rpt``. ``flow/run.py`` reads the count from the router's report and
+   checks it against the router log's last count, never the flow's exit code.

@@ -48,15 +48,16 @@ CHARACTERISTICS = [
 ]
 
 DECODER = [
-    ("Failed checks, self-checking bench", "logic_failures", "", "RTL (Icarus) and model"),
-    ("Checks made", "logic_checks", "", "RTL (Icarus) and model"),
-    ("Unknown outputs after reset", "logic_reset_unknowns", "", "RTL (Icarus)"),
-    ("Router violations", "flow_route_violations", "", "routed decoder"),
-    ("Setup slack, slow library", "flow_setup_slack_slow", "ns", "routed decoder"),
-    ("Hold slack, slow library", "flow_hold_slack_slow", "ns", "routed decoder"),
-    ("Setup slack, fast library", "flow_setup_slack_fast", "ns", "routed decoder"),
-    ("Hold slack, fast library", "flow_hold_slack_fast", "ns", "routed decoder"),
-    ("Timing derate, early and late", "flow_derate", "%", "routed decoder"),
+    ("Failed checks, self-checking bench", "logic_failures", "", "RTL (Icarus) and model",
+     "nominal model, 1.8 V"),
+    ("Checks made", "logic_checks", "", "RTL (Icarus) and model", "nominal model, 1.8 V"),
+    ("Unknown outputs after reset", "logic_reset_unknowns", "", "RTL (Icarus)", "logic levels"),
+    ("Router violations", "flow_route_violations", "", "routed decoder", "routed layout"),
+    ("Setup slack", "flow_setup_slack_slow", "ns", "routed decoder", "ss, 100 C, 1.60 V library"),
+    ("Hold slack", "flow_hold_slack_slow", "ns", "routed decoder", "ss, 100 C, 1.60 V library"),
+    ("Setup slack", "flow_setup_slack_fast", "ns", "routed decoder", "ff, -40 C, 1.95 V library"),
+    ("Hold slack", "flow_hold_slack_fast", "ns", "routed decoder", "ff, -40 C, 1.95 V library"),
+    ("Timing derate, early and late", "flow_derate", "%", "routed decoder", "both libraries"),
 ]
 
 
@@ -98,7 +99,7 @@ def limit_text(row):
 
 
 def number(value):
-    if value == 0 or not math.isfinite(value):
+    if value == int(value) and abs(value) < 1e6 or not math.isfinite(value):
         return f"{value:g}"
     digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{min(digits, 3)}f}"
@@ -129,8 +130,8 @@ def conditions(entries):
 def characteristics_table(values, limits, rows, title):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "",
              "   * - Parameter", "     - Specification", "     - Min", "     - Typ", "     - Max",
-             "     - Unit", "     - Over", "     - Source"]
-    for label, name, unit, source in rows:
+             "     - Unit", "     - Over", "     - Source", "     - Row"]
+    for label, name, unit, source, *over in rows:
         if name not in values:
             raise DatasheetError(f"row {name} has no figure in the run")
         low, typical, high = spread(values[name], limits[name])
@@ -139,7 +140,8 @@ def characteristics_table(values, limits, rows, title):
             cells = ["", cells[1], ""]
         lines += [f"   * - {label}", f"     - {limit_text(limits[name])}"]
         lines += [f"     - {cell}" for cell in cells]
-        lines += [f"     - {unit}", f"     - {conditions(values[name])}", f"     - {source}"]
+        lines += [f"     - {unit}", f"     - {over[0] if over else conditions(values[name])}",
+                  f"     - {source}", f"     - ``{name}``"]
     return lines
 
 
@@ -182,7 +184,7 @@ def write_table(spec, values, limits, output):
     table, gains = gain_table(spec)
     lines += table + [""]
     with open(output, "w") as handle:
-        handle.write("\n".join(lines))
+        handle.write("\n".join(line.rstrip() for line in lines))
     return gains
 
 

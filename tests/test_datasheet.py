@@ -1,0 +1,80 @@
+import os
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+LIMITS = {"gain_error": {"max": 0.5}, "cmfb_phase_margin": {"min": 55},
+          "gain_error_mismatch": {"max": 0.5}, "supply_current": {"max": 20}}
+
+
+def table_rows(lines):
+    # list-table rows as lists of cells
+    rows, row = [], None
+    for line in lines:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - ") or line == "     -":
+            row.append(line[7:])
+    return rows
+
+
+def test_spread_and_typical():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"))
+    rows = [("gain", "gain_error", "dB", "x"), ("cmfb", "cmfb_phase_margin", "°", "x"),
+            ("mismatch", "gain_error_mismatch", "dB", "x"), ("supply", "supply_current", "µA", "x")]
+    header, *body = table_rows(datasheet.characteristics_table(values, LIMITS, rows, "t"))
+    assert header[-1] == "Row"
+    gain, cmfb, mismatch, supply = body
+    assert gain[2:5] == ["0.067", "0.067", "0.136"]
+    # typical margin is the worst code at tt
+    assert cmfb[2:5] == ["76.0", "79.1", "80.2"]
+    assert cmfb[6] == "ff_85c_1v62, tt"
+    assert mismatch[2:5] == ["0.096", "", "0.115"]
+    assert mismatch[6] == "2 mismatch samples at tt"
+    assert supply[2:5] == ["", "8.80", ""]
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain_error,tt,n/a,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(str(path))
+
+
+def test_missing_run_fails(tmp_path):
+    assert datasheet.main(["--run", str(tmp_path), "--out", str(tmp_path / "doc"), "--table-only"]) == 1
+
+
+def readme_rows():
+    rows = {}
+    with open(os.path.join(ROOT, "README.md")) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            match = re.fullmatch(r"`(\w+)`", cells[-1]) if len(cells) > 4 else None
+            if match:
+                rows[match.group(1)] = cells
+    return rows
+
+
+def test_readme_agrees_with_datasheet():
+    with open(os.path.join(ROOT, "doc", "characteristics.rst")) as handle:
+        table = table_rows(handle.read().splitlines())
+    limits = datasheet.read_limits(os.path.join(ROOT, "signoff", "dewpa.limits.toml"),
+                                   os.path.join(ROOT, "signoff", "dewpa.toml"))
+    sheet = {row[-1].strip("`"): row for row in table if row[-1].startswith("``")}
+    readme = readme_rows()
+    assert readme, "README has no results table with row names"
+    for name, cells in readme.items():
+        assert name in sheet, f"README row {name} is not in the datasheet"
+        low, typical, high = sheet[name][2:5]
+        worst = low if "min" in limits[name] else high
+        # README: figure, specification, typical, worst, where, source, row
+        first = [re.match(r"-?[0-9.]*", cell).group(0) for cell in cells[2:4]]
+        assert first == [typical, worst], f"{name}: README {first}, datasheet {[typical, worst]}"

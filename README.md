@@ -29,47 +29,57 @@ is copied 1:1 into resistive loads, and every gain is a ratio of poly resistors.
 
 ## Results
 
-The core (transconductor, mirrors, Cx and every resistor array with its switches) is
-drawn in Magic and extracted. Bias, CMFB and the decoder are still schematics with
-estimated wire loads. The table gives each figure twice: on the schematic of every
-block, and with the core extracted. The extracted figures were printed by `signoff run
-signoff/dewpa.toml`, which simulates Magic's extraction of `dewpa_core` (capacitance
-only) at every corner and over mismatch. Note that its table calls every transistor-level
-figure "met on the schematic", although the netlist it simulates for the core is the
-extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`). The schematic figures
-come from `signoff sim signoff/dewpa.toml ... --schematic` on the same benches. "Worst"
-is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62, ff_0c_1v98),
-or of 16 fixed-seed mismatch samples at tt where the row says so. The behavioural model
-has its own section below.
+Every figure below comes from one whole run of `signoff run signoff/dewpa.toml` (as CI
+makes it), with the core drawn in Magic and extracted (capacitance only), and the bias,
+CMFB and decoder as schematics with estimated wire loads. "Typical" is tt (1.8 V, 27 C),
+and "worst" is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62,
+ff_0c_1v98), or of 16 fixed-seed mismatch samples at tt where the row says so. The model
+rows compare the Verilog-A model, with its parameters taken from block runs on the
+extracted core at each corner, against the same transistors. The datasheet
+(`doc/datasheet.rst`) carries the same figures with their minimum, typical and maximum,
+and `tests/test_datasheet.py` holds this table to it. Note that signoff's own table calls
+every transistor-level figure "met on the schematic", although the netlist it simulates
+for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`).
 
-| Figure | Specification | Schematic, worst | Extracted, tt | Extracted, worst | Where (extracted) | Bench |
+| Figure | Specification | Typical | Worst | Where | Source | Row |
 |---|---|---|---|---|---|---|
-| gain error, eleven codes at 1 kHz | ±0.5 dB | 0.137 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | gain |
-| gain error under mismatch | ±0.5 dB (stretch ±0.25) | 0.164 dB | | 0.139 dB | tt, 16 samples | gain |
-| smallest step | at least 2.2 dB | 2.418 dB | 2.465 dB | 2.417 dB | tt mismatch | gain |
-| largest step | at most 2.8 dB | 2.553 dB | 2.496 dB | 2.525 dB | tt mismatch | gain |
-| -3 dB bandwidth at +20 dB | at least 50 kHz | 145 kHz | 148 kHz | 120 kHz | ss_85c_1v62 | bandwidth |
-| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.65 µVrms | 6.08 µVrms | 6.66 µVrms | ss_85c_1v62 | noise |
-| THD, +20 dB, 400 mVpp out | at most -46 dBc | -78.1 dBc | -86.4 dBc | -78.1 dBc | ff_85c_1v62 | thd_high |
-| THD, -5 dB, 400 mVpp in | at most -46 dBc | -85.8 dBc | -95.0 dBc | -85.8 dBc | ff_85c_1v62 | thd_low |
-| CMFB phase margin, every code | at least 55° | 76.7° | 80.2° | 76.0° | ff_85c_1v62, code 7 | stability |
-| boost phase margin, every code | at least 45° | 69.4° | 71.4° | 68.9° | ff_0c_1v98, code 0 | stability |
-| output common mode after a supply ramp | within 20 mV | 0.22 mV | 0.17 mV | 0.22 mV | ff_85c_1v62 | startup |
-| gain at the reset code after a supply ramp | ±0.5 dB | 0.049 dB | 0.027 dB | 0.049 dB | ss_85c_1v62 | startup |
-| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.77 µA | 8.80 µA | | tt only | supply |
-| whole circuit, all codes through the decoder | ±0.5 dB | 0.069 dB | 0.068 dB | | tt only | walk |
-| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.140 dB | 0.068 dB | 0.140 dB | ff_85c_1v62 | steps |
-| core alone, gain error (core row) | ±0.5 dB | 0.137 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | gain, `signoff/core.toml` |
-| resistance at S (own row, DR-2) | at least 120 MΩ | 170 MΩ | | | ss_0c_1v62_rlow | s_node, `signoff/schematic_only.toml` |
+| gain error, worst code at 1 kHz | ±0.5 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | extracted core | `gain_error` |
+| gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.139 dB | tt, 16 samples | extracted core | `gain_error_mismatch` |
+| smallest step | at least 2.2 dB | 2.46 dB | 2.45 dB | ff_85c_1v62 | extracted core | `step_min` |
+| smallest step under mismatch | at least 2.2 dB | | 2.42 dB | tt, 16 samples | extracted core | `step_min_mismatch` |
+| largest step | at most 2.8 dB | 2.50 dB | 2.50 dB | ff_0c_1v98 | extracted core | `step_max` |
+| largest step under mismatch | at most 2.8 dB | | 2.52 dB | tt, 16 samples | extracted core | `step_max_mismatch` |
+| -3 dB bandwidth at +20 dB | at least 50 kHz | 148 kHz | 120 kHz | ss_85c_1v62 | extracted core | `bandwidth` |
+| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.08 µVrms | 6.66 µVrms | ss_85c_1v62 | extracted core | `noise` |
+| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.4 dBc | -78.1 dBc | ff_85c_1v62 | extracted core | `thd_max_gain` |
+| THD, -5 dB, 400 mVpp in | at most -46 dBc | -95.0 dBc | -85.8 dBc | ff_85c_1v62 | extracted core | `thd_min_gain` |
+| CMFB phase margin, every code | at least 55° | 80.2° | 76.0° | ff_85c_1v62, code 7 | extracted core | `cmfb_phase_margin` |
+| boost phase margin, every code | at least 45° | 71.4° | 68.9° | ff_0c_1v98, code 0 | extracted core | `boost_phase_margin` |
+| output common mode after a supply ramp | within 20 mV | 0.165 mV | 0.218 mV | ff_85c_1v62 | extracted core | `startup_common_mode` |
+| gain at the reset code after a supply ramp | ±0.5 dB | 0.027 dB | 0.049 dB | ss_85c_1v62 | extracted core | `startup_gain` |
+| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.80 µA | | tt only | extracted core | `supply_current` |
+| whole circuit, all codes through the decoder | ±0.5 dB | 0.068 dB | | tt only | extracted core | `walk_all_codes` |
+| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.068 dB | 0.140 dB | ff_85c_1v62 | extracted core | `steps_every_corner` |
+| model gain against the transistors | at most 0.2 dB | 0.003 dB | 0.004 dB | ff_85c_1v62 | model and extracted core | `model_agreement` |
+| model gain error (own row) | ±0.5 dB | 0.070 dB | 0.141 dB | ff_85c_1v62 | model | `model_gain_error` |
+| decoder bench, failed checks | 0 | 0 | | no corner | RTL (Icarus) and model | `logic_failures` |
+| decoder bench, checks | at least 16 | 28 | | no corner | RTL (Icarus) and model | `logic_checks` |
+| unknown outputs after reset | 0 | 0 | | no corner | RTL (Icarus) | `logic_reset_unknowns` |
+| decoder route violations | 0 | 0 | | routed layout | routed decoder | `flow_route_violations` |
+| decoder setup slack, slow library | at least 0 ns | 28.9 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
+| decoder hold slack, slow library | at least 0 ns | 0.848 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
+| decoder setup slack, fast library | at least 0 ns | 29.6 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
+| decoder hold slack, fast library | at least 0 ns | 0.280 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
+| timing derate, early and late | at least 5 % | 5 % | | both libraries | routed decoder | `flow_derate` |
 
-The resistance at S reads device parameters, which hold on the schematic only, so it is
-judged in `signoff/schematic_only.toml` at the five corners and at the two crossings
-where it once missed (247 MΩ worst of the five, 170 MΩ at ss_0c_1v62_rlow). The
-extraction adds capacitance alone, so it does not move a resistance at DC. The
-extracted bandwidth is about 17 % under the schematic's at ss_85c_1v62, from the
-wiring and the resistor array's coupling on the outputs. The supply current is about
-1 µA above the 7.8 µA of the first budget, because the budget left out the steering
-branch of the CMFB (its V-to-I device and mirror diode).
+Two rows of the project's own hold outside this run. The resistance at S reads device
+parameters, which hold on the schematic only, so it is judged in
+`signoff/schematic_only.toml` at the five corners and at the two crossings where it once
+missed (row `s_node_resistance`, at least 120 MΩ: 170 MΩ worst, at ss_0c_1v62_rlow, on
+the schematic). The core alone has its gain row in `signoff/core.toml`, beside its DRC
+and LVS. The corner crossings of passives against transistors were run once outside CI
+(`doc/corner_crossings.rst`), and every row holds there. Every row of the specification
+is built and met, and `signoff/pending` is empty.
 
 ### The drawn core
 
@@ -99,8 +109,9 @@ share one row around the steering diode with dummies at its ends, and every resi
 string alternates p and n units in rows of equal vertical units, joined in serpentine
 with a dummy at each end of every row. M1 of each half sits in its own p-well inside
 deep n-well, tapped to S. The layout plot was drawn from the GDS by
-`scripts/plot_layout.py` (`make plots`), and the two plots below by `make plots` from
-the gain and walk benches at tt, with the core extracted.
+`scripts/plot_layout.py`, and the two plots below from the gain and walk benches of the
+whole run at tt, with the core extracted, by `scripts/datasheet.py` (both through `make
+datasheet`). The datasheet has the rest of the curves.
 
 ![Gain of every code](doc/gain_response.png)
 
@@ -111,21 +122,18 @@ the gain and walk benches at tt, with the core extracted.
 `model/dewpa.va` is a Verilog-A model of the whole amplifier (module `dewpa_va`, built
 by `make model` with OpenVAF into `build/model/dewpa.osdi`). Its gain is the load
 network over R_S, with the follower's gain and resistance, the conductance at S and the
-mirror ratio. The `model` bench (`python3 -m measure.model`) takes every parameter from
-block runs on the extracted core at the corner, runs the model and the transistors at
-every code, and prints both figures below. The records too long for CI are in
+mirror ratio, and it carries the output poles, the CMFB loop, the input and output
+ranges and the supply current. The `model` bench (`python3 -m measure.model`) takes
+every parameter from block runs on the extracted core at the corner (the
+transconductance at each coarse setting with the outputs held, the load at each fine
+setting, the follower and the headroom sweeps), runs the model and the transistors at
+every code, and prints the agreement and the model's own gain error (rows
+`model_agreement` and `model_gain_error` above). The planted fault rs_unit_missing
+leaves one unit out of one R_S string of the drawn core, and the model's gain error
+then reads above 0.5 dB. The records too long for CI (THD against amplitude, a long
+spectrum, gain against input common mode) run on the model and are kept in
 `doc/model_records.rst` (`make records`).
 
-| Corner | model against transistors (at most 0.2 dB) | model gain error (at most 0.5 dB) |
-|---|---|---|
-| tt | 0.003 dB | 0.070 dB |
-| ss_0c_1v62 | 0.003 dB | 0.077 dB |
-| ss_85c_1v62 | 0.003 dB | 0.068 dB |
-| ff_85c_1v62 | 0.004 dB | 0.141 dB |
-| ff_0c_1v98 | 0.004 dB | 0.083 dB |
-
-Still open, and listed in `signoff/pending`: the decoder's self-checking testbench,
-reset test and OpenROAD flow, and the planted fault in the logic. The corner crossings were run once outside
 ### The decoder's flow
 
 `python3 flow/run.py` takes the synthesised decoder through the stock OpenROAD flow
@@ -143,18 +151,11 @@ about 50 s.
 | die | 50 µm by 50 µm, 20 % of the core filled |
 | cells | 31: 13 from synthesis, 5 input, 5 output, 5 hold and 3 clock buffers (16 taps aside) |
 | route violations | 0 |
-| setup slack, slow and fast | 28.893 ns, 29.635 ns |
-| hold slack, slow and fast | 0.848 ns, 0.280 ns |
-| derate | 5 % |
+| slack and derate | in the results table above |
 
 The analog testbenches simulate the synthesised netlist of 13 cells, which `make
 decoder` writes with OpenROAD's `write_cdl` against the kit's SPICE cells. The buffers
 that the flow adds are not in it.
-
-Still open, and listed in `signoff/pending`: the Verilog-A model and its agreement
-row, the decoder's self-checking testbench and reset test, and the
-planted faults in the model and the logic. The corner crossings were run once outside
-CI (`doc/corner_crossings.rst`), and every row holds there.
 
 ### The decoder bench
 
@@ -170,12 +171,9 @@ falls. An Icarus testbench (`tb/dewpa_decoder_reset_tb.sv`) starts with every in
 unknown, and then floating, asserts rst_n and counts the output bits that are X or Z,
 also after rst_n is released with gain_load low and the code pins unknown.
 
-| Figure | Limit | Value |
-|---|---|---|
-| failed checks | 0 | 0 |
-| checks | at least 16 | 28 |
-| output bits X or Z after reset | 0 | 0 (50 samples of 5 bits) |
-| planted fault, clamp of codes above 10 removed | caught | 6 failed checks |
+Its figures are in the results table above. The reset test samples the five output bits
+50 times. The planted fault code_clamp_missing removes the clamp of codes above 10, and
+the bench then reports 6 failed checks (codes 11 to 15 and a reload of code 12).
 
 The bench needs the compiled model (`build/model/dewpa.osdi`, from `make model`) and
 Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
@@ -198,9 +196,11 @@ Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
 Two commands do everything, from the project's root:
 
 ```
-make        # builds the netlists, the decoder and the core layout, then runs the walk testbench at typical
-make test   # builds the netlists, decoder and core layout, runs pytest, the capm.10 and
-            # output wiring checks, and `signoff run` on each configuration in signoff/
+make        # builds the netlists, the decoder, the core layout and the model, then runs
+            # the walk testbench at typical
+make test   # the same builds, then pytest, the capm.10 and output wiring checks,
+            # `signoff run` on each configuration in signoff/, and a check that the
+            # datasheet's table equals the one the run gives
 ```
 
 `make` prints the gain of every code, loaded through the decoder pins, from the
@@ -210,15 +210,17 @@ whole circuit on transistors with the core extracted. `make test` is what CI run
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,
 `xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout`,
-`openroad` with the ORFS flow at `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module. The PDK is found
-at `$PDK_ROOT/sky130A`.
+`openvaf`, Icarus Verilog (`iverilog`, `vvp`), `openroad` with the ORFS flow at
+`$FLOW_HOME`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module.
+The PDK is found at `$PDK_ROOT/sky130A`. Outside CI, `make records` runs the model's long
+records and `make datasheet` redraws the datasheet's table and curves from the last
+whole run.
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints. `signoff/core.toml` (the drawn core: DRC, LVS, extraction and its gain
-row) and `signoff/schematic_only.toml` end SIGNOFF PASS, and `signoff/dewpa.toml` ends
-SIGNOFF OPEN on the decoder's bench and flow rows.
-SIGNOFF OPEN on the model and the decoder's bench rows.
+row), `signoff/dewpa.toml` (every row of the specification) and
+`signoff/schematic_only.toml` each end SIGNOFF PASS, and `signoff/pending` is empty.
 
 ## Files
 
@@ -228,13 +230,12 @@ SIGNOFF OPEN on the model and the decoder's bench rows.
 | `layout/dewpa_core.tcl` | Magic script that draws the core, with its matching, straps and labels |
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
-| `scripts/` | decoder synthesis and its SPICE netlist generator, the capm.10 check, the wiring figure and the plots |
 | `tb/` | the decoder's reset testbench and the wrapper that packs its pins for `d_cosim` |
-| `scripts/` | decoder synthesis and its SPICE netlist, the capm.10 check, the wiring figure and the plots |
+| `scripts/` | decoder synthesis and its SPICE netlist, the capm.10 check, the wiring figure, the layout plot and the datasheet's table and curves |
 | `flow/` | the decoder's OpenROAD flow: configuration, constraints, timing at the slow and fast libraries, and the script that runs them |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `model/dewpa.va` | Verilog-A model of the amplifier |
 | `measure/` | THD, gain from sine fits, phase margin from double injection, the model's parameter extraction and its records |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
-| `doc/` | design review, design failures, corner crossings |
-| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (two in circuits, two in the layout) |
+| `doc/` | datasheet, design review, design failures, corner crossings, the model's records |
+| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (four in circuits, one in the layout, one in the logic) |

@@ -4,7 +4,7 @@ Dewpa programmable-gain amplifier
 Dewpa is a fully differential programmable-gain amplifier for the ECG and PPG front end
 of a wearable patch chip on SKY130. It sits between the patch's input amplifier and its
 ADC, sets the gain from -5 dB to +20 dB in eleven 2.5 dB steps, holds that gain within
-±0.5 dB without trim, and draws under 9 µA from a 1.62 V to 1.98 V supply.
+±0.5 dB without trim, and runs from a 1.62 V to 1.98 V supply over 0 C to 85 C.
 
 Each input device is a super source follower inside a local loop (gm-boosted
 degeneration), so the degeneration resistor alone sets the signal current. That current
@@ -15,11 +15,15 @@ reset latches turns the 4-bit gain code into the resistor switches.
 Features:
 
 - gain -5 dB to +20 dB in 2.5 dB steps, codes 11 to 15 read as +20 dB
-- gain error 0.14 dB worst over five corners and 16 mismatch samples, with no trim
-- bandwidth above 120 kHz and input noise under 7 µVrms (0.5 Hz to 1 kHz) at +20 dB
-- THD below -78 dBc at 400 mVpp
-- 8.8 µA at 1.8 V, including the bias reference
-- core of 273.6 µm by 194.8 µm, drawn and extracted
+- gain within ±0.5 dB of nominal over supply, temperature, process and mismatch, with no
+  trim
+- microwatt supply current, including the bias reference
+- code changes through transparent latches with an asynchronous clear
+- the core (transconductor, mirrors and every resistor array) drawn and extracted
+- a Verilog-A model whose parameters come from block runs on the extracted core
+
+The measured figures are in the tables under Electrical characteristics, each with the
+run that made it.
 
 Block diagram
 -------------
@@ -196,6 +200,50 @@ except THD against amplitude, which comes from the model's record.
 .. image:: startup.png
 
 .. image:: gain_change.png
+
+Behavioural model
+-----------------
+
+``model/dewpa.va`` models the whole amplifier in Verilog-A (module ``dewpa_va``, ports
+vdd, vss, inp, inn, outp, outn, vocm and the decoder's outputs rs_sel1, rs_sel0, sh_en2,
+sh_en1, sh_en0, on above vdd/2). ``make model`` compiles it with OpenVAF to
+``build/model/dewpa.osdi``, which ngspice loads with ``pre_osdi``::
+
+    ndut vdd 0 inp inn outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
+    .model dewpa_model dewpa_va
+
+Its defaults are the design's nominal values. The ``model`` bench of
+``signoff/dewpa.toml`` extracts a parameter set for each corner from block runs on the
+extracted core and writes it to ``params.txt`` in its run folder. The gain follows the
+circuit's equation, the load network over R_S with the follower's gain and resistance,
+the conductance at S and the mirror ratio, and the model carries the boost loop's pole,
+the output network, the CMFB loop, the signal current's curvature, the input and output
+headroom and the supply current. It is continuous in time and has neither noise nor
+mismatch. Against the transistors it agrees within the figure in the table (row
+``model_agreement``). The records made on it (THD against amplitude, a long spectrum,
+gain against input common mode) are in ``model_records.rst``.
+
+Decoder
+-------
+
+The decoder holds the code in four latches with an asynchronous clear
+(``sky130_fd_sc_hd__dlrtp_1``) and decodes it behind them, so rs_sel stays one-hot or
+zero and sh_en a thermometer. Its RTL is checked in Icarus inside ngspice against the
+model (the ``logic`` bench: every code, holds, resets and codes 11 to 15) and in an
+Icarus reset test, and its synthesised netlist goes through the stock OpenROAD flow on
+sky130hd (``flow/``), routed in 50 µm by 50 µm and timed at the slow and fast libraries
+with a 5 % derate. gain_load is timed as a clock of 10 MHz at most, and gain_code and
+rst_n may change from its falling edge on and must settle within 20 ns. The analog
+benches simulate the synthesised netlist of 13 cells, which OpenROAD writes against the
+kit's SPICE cells; the buffers that the flow adds are not in it.
+
+Not characterised
+-----------------
+
+The specification sets no limit on offset, PSRR, CMRR or slew rate, and none of them
+has been simulated. Noise is from ``.noise`` at the operating point; ngspice's devices
+are silent in a transient. The bias, CMFB and decoder are not drawn yet, so their
+wiring is estimated.
 
 Layout
 ------

@@ -290,15 +290,25 @@ def plot_startup(spec, output):
     finish(figure, axes, "Start-up from a 100 µs supply ramp, reset code, extracted core, tt", output)
 
 
-def plot_wave(spec, bench, title, output, width=6):
+def plot_wave(spec, bench, title, output, zoom=None):
     table = wrdata.read(os.path.join(run_folder(spec, bench, "tt"), "wave.txt"))
-    figure, axes = plt.subplots(figsize=(width, 3))
-    axes.plot(table.scale*1e3, table.vector(table.names[1]), linewidth=0.5, label="output")
-    axes.plot(table.scale*1e3, table.vector(table.names[0]), linewidth=0.5, label="input")
-    axes.set_xlabel("time (ms)")
-    axes.set_ylabel("differential voltage (V)")
-    axes.legend(fontsize=6, loc="upper left")
-    finish(figure, axes, title, output)
+    time = table.scale*1e3
+    traces = [(table.vector(table.names[1]), "output"), (table.vector(table.names[0]), "input")]
+    panels = 2 if zoom else 1
+    figure, axes = plt.subplots(1, panels, figsize=(6, 3), squeeze=False,
+                                gridspec_kw={"width_ratios": [2, 1][:panels]})
+    for axis, window in zip(axes[0], [None, zoom][:panels]):
+        shown = slice(None) if window is None else (time >= window[0]) & (time <= window[1])
+        for trace, label in traces:
+            axis.plot(time[shown], trace[shown], linewidth=0.6, label=label)
+        axis.set_xlabel("time (ms)")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("differential voltage (V)")
+    axes[0][0].legend(fontsize=6, loc="upper left")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
 
 
 def main(arguments=None):
@@ -322,8 +332,9 @@ def main(arguments=None):
         plot_noise(spec, os.path.join(arguments.out, "noise_density.png"))
         plot_thd(arguments.records, values, os.path.join(arguments.out, "thd_amplitude.png"))
         plot_startup(spec, os.path.join(arguments.out, "startup.png"))
+        # gain_load pulses at 3.04 ms (code 10) and 6.04 ms (code 5)
         plot_wave(spec, "steps", "Reset, then codes 10 and 5 loaded with a signal present, extracted core, tt",
-                  os.path.join(arguments.out, "gain_change.png"))
+                  os.path.join(arguments.out, "gain_change.png"), zoom=(5.9, 6.3))
         plot_wave(spec, "walk", "Codes 0 to 10 loaded through the pins, extracted core, tt",
                   os.path.join(arguments.out, "walk.png"))
     except (DatasheetError, wrdata.MeasureError, OSError) as error:

@@ -23,7 +23,13 @@ BLOCK_NAMES = [
     "gm0_hi_re", "gm0_hi_im", "gm0_lo_re", "gm0_lo_im", "gm_f_hi",
     "load_cm_re", "load_cm_on_re",
     "load0_re", "load0_im", "load1_re", "load2_re", "load3_re", "load_f_hi",
+    "cmfb_lo", "cmfb_hi", "rail_lo_ip", "rail_lo_in", "rail_hi_ip", "rail_hi_in",
+    "off_idd_core", "off_ip", "off_in", "cm_step",
 ]
+
+# input common-mode sweeps: fit limits on the sink's share and on M1's transconductance
+SINK_FIT = (1e-3, 0.1)
+FOLLOWER_FIT = (0.02, 0.98)
 
 # Result files
 
@@ -71,9 +77,11 @@ def read_curve(path, columns):
 
 # Extraction
 
-def extract(block, sweep, headroom):
+def extract(block, sweep, headroom, common, stepped):
     """Model parameters from the block results (a dict of BLOCK_NAMES), the transconductor's DC
-    sweep (columns vid, i_outp, i_outn) and the output headroom sweep (columns v_out, i_on, i_off)."""
+    sweep (columns vid, i_outp, i_outn), the output headroom sweep (columns v_out, i_on, i_off)
+    and the input common-mode sweeps, at rest (columns v_cm, v_sp, v_sn, i_outp, i_outn) and
+    above the operating point with cm_step across the inputs (columns v_cm, i_outp, i_outn)."""
     for name in BLOCK_NAMES:
         if name not in block or not math.isfinite(block[name]):
             raise MeasureError(f"block result {name} is missing")
@@ -146,7 +154,29 @@ def extract(block, sweep, headroom):
     params["vsg3"] = vdd - block["op_xp"]
     i7 = 0.5*(block["op_outp"] + block["op_outn"])*(1/rl + params["go7"]) - params["go7"]*vdd
     i3 = i7/mirror
-    params["irest"] = block["op_idd"] - 2*1e-6 - 2*i3 - 2*i7
+
+    # I3 of each half with the outputs held, from the current that the holds take
+    def held_i3(current, side):
+        vout = block[f"op_out{side}"]
+        return (current + vout/rl - params["go7"]*(vdd - vout))/mirror
+
+    # bias currents: Ib from the core's own supply with the steering off, then I3 at the
+    # lowest and highest output of the CMFB amplifier
+    off = [held_i3(block["off_ip"], "p"), held_i3(block["off_in"], "n")]
+    m7 = sum(mirror*i + params["go7"]*(vdd - block[f"op_out{side}"]) for i, side in zip(off, "pn"))
+    params["ib"] = 0.5*(block["off_idd_core"] - sum(off) - m7)
+    low = 0.5*(held_i3(block["rail_lo_ip"], "p") + held_i3(block["rail_lo_in"], "n"))
+    high = 0.5*(held_i3(block["rail_hi_ip"], "p") + held_i3(block["rail_hi_in"], "n"))
+    if not block["cmfb_lo"] < block["op_vcmfb"] < block["cmfb_hi"]:
+        raise MeasureError(f"vcmfb {block['op_vcmfb']:.4g} V is not between the CMFB amplifier's limits "
+                           f"{block['cmfb_lo']:.4g} V and {block['cmfb_hi']:.4g} V")
+    if not 0 < low < i3 < high:
+        raise MeasureError(f"I3 {i3:.4g} A is not between its steering limits {low:.4g} A and {high:.4g} A")
+    if not 0 < params["ib"] < 4*i3:
+        raise MeasureError(f"Ib {params['ib']:.4g} A from the core's supply is out of range")
+    params["i3fix"] = low
+    params["isteer_max"] = high - low
+    params["irest"] = block["op_idd"] - 2*params["ib"] - 2*i3 - 2*i7
     if params["irest"] < 0:
         raise MeasureError(f"supply current {block['op_idd']:.4g} A is below the branches' own")
 
@@ -159,7 +189,7 @@ def extract(block, sweep, headroom):
     if not 0 < corner_phase < math.pi/2:
         raise MeasureError(f"CMFB phase {math.degrees(corner_phase):.3g} deg at {block['cm_f_hi']:.4g} Hz")
     params["cm_pole"] = block["cm_f_hi"]/math.tan(corner_phase)/params["cm_gain"]
-    steer = i3 - 0.5e-6
+    steer = i3 - params["i3fix"]
     params["cm_offset"] = (block["op_vcm"] - block["vocm"]) + steer*rl*mirror/params["cm_gain"]
 
     # signal-current curve: odd and even terms of the held-output sweep at R_S = 100 k
@@ -187,7 +217,66 @@ def extract(block, sweep, headroom):
         crossings[fraction] = v0 + (fraction - s0)*(v1 - v0)/(s1 - s0)
     params["vsd7_min"] = vdd - crossings[0.5]
     params["vedge"] = max((crossings[0.1] - crossings[0.9])/(2*math.atanh(0.8)), 1e-3)
+
+    params.update(input_range(block, params, i3, held_i3, common, stepped))
     return params
+
+
+def logistic_fit(x, share, what):
+    """Centre and width of 0.5 + 0.5*tanh((x - centre)/width) through the given shares."""
+    if len(x) < 4:
+        raise MeasureError(f"{what}: {len(x)} points in the fitted range, at least 4 needed")
+    slope, intercept = np.polyfit(x, np.arctanh(2*share - 1), 1)
+    if slope <= 0:
+        raise MeasureError(f"{what}: the share falls as the headroom grows")
+    return -intercept/slope, 1/slope
+
+
+def input_range(block, params, i3, held_i3, common, stepped):
+    """The I2 sink's and M1's edges from the input common-mode sweeps at R_S = 100 k."""
+    vcm, v_sp, v_sn = common[:, 0], common[:, 1], common[:, 2]
+    if not np.all(np.diff(vcm) > 0) or not vcm[0] < block["op_inp"] < vcm[-1]:
+        raise MeasureError("the common-mode sweep does not rise through the operating point")
+    if not np.all(np.diff(stepped[:, 0]) > 0) or stepped[0, 0] > block["op_inp"] or stepped[-1, 0] > vcm[-1] + 1e-6:
+        raise MeasureError("the stepped common-mode sweep must rise from the operating point within the other")
+    out = {}
+
+    # sink: share of I2 = I3 + Ib that is left, after the linear conductance at S
+    vs0 = params["afol"]*block["op_inp"] - params["vgs1"]
+    x, shares = [], []
+    for v_s, column, side in ((v_sp, 3, "p"), (v_sn, 4, "n")):
+        current = held_i3(common[:, column], side) - params["gs"]*(v_s - vs0)
+        share = (current + params["ib"])/(i3 + params["ib"])
+        keep = (v_s < vs0) & (1 - share > SINK_FIT[0]) & (current > SINK_FIT[1]*i3)
+        x += list(v_s[keep])
+        shares += list(share[keep])
+    out["vs_min"], out["vs_width"] = logistic_fit(np.array(x), np.array(shares), "I2 sink")
+
+    # M1: the drop of the differential transconductance above the operating point is the
+    # follower's resistance rfol/f growing, with f a step in M1's Vds of the model's form
+    step = block["cm_step"]
+    if step <= 0:
+        raise MeasureError(f"common-mode sweep step across the inputs {step:.4g} V")
+    level = stepped[:, 0]
+    offset = np.interp(level, vcm, common[:, 3] - common[:, 4])
+    gm = (stepped[:, 1] - stepped[:, 2] - offset)/step
+    gm_rest = float(np.interp(block["op_inp"], level, gm))
+    if gm_rest <= 0:
+        raise MeasureError(f"transconductance {gm_rest:.4g} S at rest, expected positive")
+    relative = gm/gm_rest
+    admittance = block["gm0_i_re"]/(params["mirror"]*block["gm0_vs_re"])
+    vds1 = block["vdd"] - params["vsg3"] - params["afol"]*level + params["vgs1"]
+    keep = (relative > FOLLOWER_FIT[0]) & (relative < FOLLOWER_FIT[1])
+    resistance = ((1 + admittance*params["rfol"])/relative[keep] - 1)/admittance
+    vds1_rest = block["vdd"] - params["vsg3"] - params["afol"]*block["op_inp"] + params["vgs1"]
+    rest = 1.0
+    for _ in range(4):
+        share = np.clip(params["rfol"]*rest/resistance, 1e-12, 1 - 1e-12)
+        out["vds1_min"], out["vds1_width"] = logistic_fit(vds1[keep], share, "M1")
+        rest = 0.5 + 0.5*math.tanh((vds1_rest - out["vds1_min"])/out["vds1_width"])
+    # rfol is the resistance at rest, the model's parameter the one with M1 fully on
+    out["rfol"] = params["rfol"]*rest
+    return out
 
 
 # Decks
@@ -214,7 +303,8 @@ Dewpa blocks for the model: core with its bias and CMFB
 {bench_circuit(header, netlist)}
 xbias vdd 0 ibias vbn vbnc vbp vbpc_bias dewpa_bias
 xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc dewpa_cmfb
-xcore vdd 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
+xcore vddcore 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
+vcore vdd vddcore 0
 
 * loop closed
 rcmfb vcmfb_ota vcmfb 1
@@ -269,6 +359,10 @@ set supply = "$&vdd"
 set hold_p = "$&op_outp"
 set hold_n = "$&op_outn"
 set hold_cm = "$&op_vcmfb"
+let vocm_high = vdd - 0.2
+set vocm_high = "$&vocm_high"
+let cm_stop = vdd - 0.1
+set cm_stop = "$&cm_stop"
 
 * common-mode loop, closed-loop response to vocm
 alter vref acmag = 1
@@ -284,6 +378,19 @@ let cm_f_hi = 5000
 print cm_h_hi_re cm_h_hi_im cm_f_hi
 alter vref acmag = 0
 
+* limits of the CMFB amplifier's output, with vocm far below and far above the outputs
+alter vref dc = 0.2
+op
+let cmfb_lo = v(vcmfb)
+print cmfb_lo
+set cmfb_lo = "$&cmfb_lo"
+alter vref dc = $vocm_high
+op
+let cmfb_hi = v(vcmfb)
+print cmfb_hi
+set cmfb_hi = "$&cmfb_hi"
+alter vref dc = 0.9
+
 * outputs and vcmfb held at their closed-loop values
 alter vholdp dc = $hold_p
 alter vholdn dc = $hold_n
@@ -292,6 +399,37 @@ alter rholdp = 1
 alter rholdn = 1
 alter rholdcm = 1
 alter rcmfb = 1e12
+
+* bias currents: the core's supply with the steering off, then I3 at the CMFB's limits
+alter vholdcm dc = 0
+op
+let off_idd_core = i(vcore)
+let off_ip = i(vholdp)
+let off_in = i(vholdn)
+print off_idd_core off_ip off_in
+alter vholdcm dc = $cmfb_lo
+op
+let rail_lo_ip = i(vholdp)
+let rail_lo_in = i(vholdn)
+print rail_lo_ip rail_lo_in
+alter vholdcm dc = $cmfb_hi
+op
+let rail_hi_ip = i(vholdp)
+let rail_hi_in = i(vholdn)
+print rail_hi_ip rail_hi_in
+alter vholdcm dc = $hold_cm
+
+* input common mode at R_S = 100 k, at rest, then above 0.9 V with a step across the inputs.
+* The points where M3 turns off converge slowly, so the first sweep is the coarser.
+let cm_step = 0.01
+print cm_step
+dc vcmin 0.2 $cm_stop 0.02
+wrdata common.txt v(xcore.sp) v(xcore.sn) i(vholdp) i(vholdn)
+alter vd dc = 0.01
+dc vcmin 0.88 $cm_stop 0.01
+wrdata common_step.txt i(vholdp) i(vholdn)
+alter vd dc = 0
+alter vcmin dc = 0.9
 
 * differential current into S, inputs at rest, R_S = 1 M
 alter vsel0 dc = 0
@@ -508,9 +646,15 @@ def sweep_curve(directory):
     return np.column_stack([data[:, 0], data[:, 1], data[:, 2]])
 
 
+def common_curve(directory):
+    rest = read_curve(os.path.join(directory, "common.txt"), 5)
+    stepped = read_curve(os.path.join(directory, "common_step.txt"), 3)
+    return rest, stepped
+
+
 def extract_from_runs(directory):
     block = read_figures(os.path.join(directory, "blocks.log"), BLOCK_NAMES)
-    return extract(block, sweep_curve(directory), headroom_curve(directory))
+    return extract(block, sweep_curve(directory), headroom_curve(directory), *common_curve(directory))
 
 
 def main(arguments=None):

@@ -62,7 +62,9 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     // headroom: M1 Vds and the I2 sink at S, M7 at the output, and their edge widths
     parameter real vsg3 = 0.55;
     parameter real vds1_min = 0.1;
+    parameter real vds1_width = 0.03 from (0:inf);
     parameter real vs_min = 0.2;
+    parameter real vs_width = 0.03 from (0:inf);
     parameter real vsd7_min = 0.25;
     parameter real vedge = 0.03 from (0:inf);
 
@@ -91,25 +93,26 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(bp, bn) <+ V(bp, bn)*(s1/ron_rs1 + 1e-12);
 
         // followers: S held at afol*vin - vgs1 through 1/(gm1*T), which grows as M1 loses its Vds
-        fin_p = `step(V(vdd, inp) + vgs1 - vsg3 - vds1_min, vedge);
-        fin_n = `step(V(vdd, inn) + vgs1 - vsg3 - vds1_min, vedge);
+        fin_p = `step(V(vdd, vss) - vsg3 - afol*V(inp, vss) + vgs1 - vds1_min, vds1_width);
+        fin_n = `step(V(vdd, vss) - vsg3 - afol*V(inn, vss) + vgs1 - vds1_min, vds1_width);
         gfol = 1/rfol;
         ip = gfol*fin_p*(afol*V(inp, vss) - vgs1 - V(sp, vss));
         in = gfol*fin_n*(afol*V(inn, vss) - vgs1 - V(sn, vss));
 
-        // conductance at S, and the I2 sink as it leaves saturation
+        // conductance at S, and the share of I2 that the sink keeps as it leaves saturation
         vs0 = afol*0.9 - vgs1;
-        fs_p = `step(V(sp, vss) - vs_min, vedge);
-        fs_n = `step(V(sn, vss) - vs_min, vedge);
+        fs_p = `step(V(sp, vss) - vs_min, vs_width);
+        fs_n = `step(V(sn, vss) - vs_min, vs_width);
         isp = gs*(V(sp, vss) - vs0);
         isn = gs*(V(sn, vss) - vs0);
 
         // standing current of M3 from the fixed sink and the CMFB steering
         i3 = i3fix + `ramp(V(cmx, vss)*1e-6 - 1e-9, 0.02e-6) - `ramp(V(cmx, vss)*1e-6 - isteer_max, 0.02e-6);
 
-        // M3 carries I3 and whatever the follower puts into S, and never goes below zero
-        uip = `ramp(fs_p*i3 + ip, 0.02e-6);
-        uin = `ramp(fs_n*i3 + in, 0.02e-6);
+        // M3 carries what the sink takes beyond Ib, and whatever the follower puts into S,
+        // and never goes below zero
+        uip = `ramp(fs_p*(i3 + ib) - ib + ip, 0.02e-6);
+        uin = `ramp(fs_n*(i3 + ib) - ib + in, 0.02e-6);
         I(vss, sp) <+ ip;
         I(vss, sn) <+ in;
         I(sp, vss) <+ isp;

@@ -237,8 +237,8 @@ def input_range(block, params, i3, held_i3, common, stepped):
     vcm, v_sp, v_sn = common[:, 0], common[:, 1], common[:, 2]
     if not np.all(np.diff(vcm) > 0) or not vcm[0] < block["op_inp"] < vcm[-1]:
         raise MeasureError("the common-mode sweep does not rise through the operating point")
-    if not np.all(np.diff(stepped[:, 0]) > 0) or stepped[0, 0] > block["op_inp"] or stepped[-1, 0] > vcm[-1] + 1e-6:
-        raise MeasureError("the stepped common-mode sweep must rise from the operating point within the other")
+    if not np.all(np.diff(stepped[:, 0]) > 0) or not stepped[0, 0] <= block["op_inp"] < stepped[-1, 0]:
+        raise MeasureError("the stepped common-mode sweep does not rise through the operating point")
     out = {}
 
     # sink: share of I2 = I3 + Ib that is left, after the linear conductance at S
@@ -363,6 +363,8 @@ let vocm_high = vdd - 0.2
 set vocm_high = "$&vocm_high"
 let cm_stop = vdd - 0.1
 set cm_stop = "$&cm_stop"
+let cm_start = op_inp - op_sp - 0.02
+set cm_start = "$&cm_start"
 
 * common-mode loop, closed-loop response to vocm
 alter vref acmag = 1
@@ -419,11 +421,12 @@ let rail_hi_in = i(vholdn)
 print rail_hi_ip rail_hi_in
 alter vholdcm dc = $hold_cm
 
-* input common mode at R_S = 100 k, at rest, then above 0.9 V with a step across the inputs.
-* The points where M3 turns off converge slowly, so the first sweep is the coarser.
+* input common mode at R_S = 100 k, at rest from S near 0 V, then above 0.9 V with a step
+* across the inputs. Points where M3 is off converge slowly, so the first sweep starts where
+* S is just below ground and is the coarser.
 let cm_step = 0.01
 print cm_step
-dc vcmin 0.2 $cm_stop 0.02
+dc vcmin $cm_start $cm_stop 0.03
 wrdata common.txt v(xcore.sp) v(xcore.sn) i(vholdp) i(vholdn)
 alter vd dc = 0.01
 dc vcmin 0.88 $cm_stop 0.01
@@ -478,8 +481,9 @@ let gm_f_hi = 100e3
 print gm0_hi_re gm0_hi_im gm_f_hi
 alter vd acmag = 0
 
-* signal-current curve at R_S = 100 k, outputs held
-dc vd -0.06 0.06 0.002
+* signal-current curve at R_S = 100 k, outputs held. Every point of a DC sweep with the holds
+* in place takes hundreds of iterations at ss_0c_1v62, so the steps are no finer than the fit needs.
+dc vd -0.06 0.06 0.003
 let i_outp = i(vholdp)
 let i_outn = i(vholdn)
 wrdata sweep.txt i_outp i_outn

@@ -3,4 +3,5 @@
 vsupply vdd 0 {vdd}
 iref vdd ibias 0.5u
 vref vocm 0 0.9
-vcmin cmin 0 0.9
+.param vcm_in=0.9
+vcmin cmin 0 {vcm_in}

@@ -2,7 +2,8 @@ Dewpa THD at +20 dB, 400 mVpp differential output at 1 kHz
 .include dut.spice
 .include supplies.spice
 .include static_code.spice
-vd vd 0 dc 0 sin(0 20m 1k)
+.param amp=20m
+vd vd 0 dc 0 sin(0 {amp} 1k)
 
 .control
 set num_threads=1

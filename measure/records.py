@@ -1,7 +1,9 @@
 """Long records on the Verilog-A model: THD against amplitude, a long spectrum, gain against input common mode."""
 
 import argparse
+import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,6 +19,61 @@ THD_CODES = [10, 0]
 SPECTRUM_PERIODS = 64
 SPECTRUM_POINTS = 1024
 INPUT_CM = [round(0.6 + 0.05*index, 2) for index in range(13)]
+
+# points run on the transistors by make records-check
+CHECK_VPP = [0.2, 0.8, 1.6]
+CHECK_CM = [0.6, 0.7, 0.9, 1.2]
+RUN_FOLDER = re.compile(r"^tt_(.+)$")
+
+TRANSISTOR_TEXT = [
+    "``make records-check`` runs the same records again and puts transistor points beside the",
+    "model's. They come from the ``thd_high`` and ``gain`` testbenches at tt through ``signoff sim",
+    "... --at``, on the whole circuit with the extracted core, and sit in the columns marked",
+    "\"transistors\". THD is taken at 0.2, 0.8 and 1.6 Vpp output (the input peak is the output's",
+    "half amplitude over the nominal gain), and gain at input common modes of 0.6, 0.7, 0.9 and",
+    "1.2 V. The runs are in ``build/records/check/``.",
+]
+
+THD_TEXT = [
+    "THD (harmonics 2 to 9) of the differential output at 1 kHz, over the last four of six",
+    "periods, at +20 dB (code 10) and -5 dB (code 0). The amplitude is the output's, peak to",
+    "peak, and the input is set from the nominal gain. At code 0 an output of 0.8 Vpp or more",
+    "needs 1.4 Vpp or more at the input, so the low input of each crest takes S down to where",
+    "the I2 sink leaves saturation, and at 1.6 Vpp M3 runs out of current. The model's input",
+    "range (vs_min, vs_width, vds1_min, vds1_width, ib, i3fix, isteer_max) is extracted by the",
+    "``model`` bench from input common-mode sweeps and bias points of the extracted core.",
+    "Data: ``build/records/thd_amplitude.txt``.",
+]
+
+THD_CHECK_TEXT = [
+    "At code 0 the model follows the transistors to the edge of the input range, where the",
+    "sink's triode edge and then M3's cut-off set the distortion. At code 10 the model reads",
+    "below the transistors, and the gap grows with the amplitude. Two causes were found. The",
+    "boost loop's gain falls with frequency, so at 1 kHz the follower distorts more than in the",
+    "DC sweep that gives k3. A one-off run of the thd_high deck at 100 Hz read -76.0 dBc at",
+    "0.8 Vpp and -59.7 dBc at 1.6 Vpp, about 2.5 dB under the 1 kHz figures. The rest is static",
+    "and grows faster than the third order: at 1.6 Vpp the signal current is 0.8 µA against",
+    "I3 = 1 µA, beyond the held-output sweep (about 0.6 µA), so the cubic current curve of the",
+    "model (k2, k3) misses the higher-order terms as M3 nears cut-off. Neither is a small",
+    "continuous-time addition to the model, so the miss stands. The load resistors and M7 are",
+    "not the cause: with M7 off the load current is linear to 2e-7 of its slope per V², and",
+    "M7's own current moves by 1.2 nA per V of output.",
+]
+
+GAIN_TEXT = [
+    "Gain at 1 kHz against the input common mode, with the output reference at 0.9 V. The",
+    "model's edges come from vs_min and vs_width (the I2 sink leaving saturation as S falls,",
+    "which adds a conductance at S and raises the gain at R_S = 1 M) and from vds1_min and",
+    "vds1_width (M1 leaving saturation as the input rises), all extracted.",
+    "Data: ``build/records/gain_input_cm.txt``.",
+]
+
+GAIN_CHECK_TEXT = [
+    "At code 10 and 1.2 V the transistors lose about 0.014 dB against 0.9 V and the model",
+    "almost nothing. M1's Vds is then about 0.31 V, and the early drop of its loop gain",
+    "there is shallower than the logistic edge that the model fits to the steep part of the",
+    "curve, near 0.1 V to 0.2 V of Vds.",
+]
 
 
 def read_params(path):
@@ -145,6 +202,73 @@ def gain_input_cm(directory, osdi, params, vdd, temp):
     return table
 
 
+def run_values(folder):
+    """Parameter values of a signoff sim run from its folder's name (tt_amp_0.04_code_10.0)."""
+    match = RUN_FOLDER.match(os.path.basename(folder))
+    words = match.group(1).split("_") if match else []
+    values = {}
+    index = 0
+    while index < len(words) - 1:
+        name = words[index]
+        # parameter names may hold underscores; the value is the first word that is a number
+        for end in range(index + 1, len(words)):
+            try:
+                values[name] = float(words[end])
+                index = end + 1
+                break
+            except ValueError:
+                name += "_" + words[end]
+        else:
+            break
+    if not values:
+        raise MeasureError(f"{folder}: not a run folder of signoff sim")
+    return values
+
+
+def transistor_thd(directory):
+    """THD of the thd_high runs at tt, keyed by (code, output Vpp)."""
+    found = {}
+    for folder in sorted(glob.glob(os.path.join(directory, "thd_code*", "spec", "thd_high", "tt_*"))):
+        values = run_values(folder)
+        if "amp" not in values or "code" not in values:
+            raise MeasureError(f"{folder}: no amp and code in the run's name")
+        code = int(round(values["code"]))
+        vpp = round(2*values["amp"]*nominal_gain(code), 2)
+        found[(code, vpp)] = read_figures(os.path.join(folder, "post.log"), ["thd_dbc"])["thd_dbc"]
+    missing = [(code, vpp) for code in THD_CODES for vpp in CHECK_VPP if (code, vpp) not in found]
+    if missing:
+        raise MeasureError(f"{directory}: no thd_high run on the transistors for (code, Vpp) {missing}")
+    return found
+
+
+def transistor_gain(directory):
+    """Gain of the gain runs at tt, keyed by (code, input common mode)."""
+    found = {}
+    for folder in sorted(glob.glob(os.path.join(directory, "gain", "spec", "gain", "tt_*"))):
+        level = round(run_values(folder).get("vcm_in", float("nan")), 2)
+        if level not in CHECK_CM:
+            raise MeasureError(f"{folder}: input common mode {level} is not a checked point")
+        names = [f"gain_db_{code}" for code in THD_CODES]
+        figures = read_figures(os.path.join(folder, "run.log"), names)
+        for code in THD_CODES:
+            found[(code, level)] = figures[f"gain_db_{code}"]
+    missing = [(code, level) for code in THD_CODES for level in CHECK_CM if (code, level) not in found]
+    if missing:
+        raise MeasureError(f"{directory}: no gain run on the transistors for (code, input CM) {missing}")
+    return found
+
+
+def differences(model, measured, unit, digits, where):
+    """One sentence per code on the model's difference from the transistors, largest first."""
+    lines = []
+    for code in THD_CODES:
+        gaps = [(model[key] - value, key[1]) for key, value in measured.items() if key[0] == code]
+        low, high = min(gaps), max(gaps)
+        lines.append(f"At code {code} the model minus the transistors runs from {low[0]:+.{digits}f} {unit}"
+                     f" (at {low[1]:g} {where}) to {high[0]:+.{digits}f} {unit} (at {high[1]:g} {where}).")
+    return lines
+
+
 def document(path, params_path, corner, outcomes):
     lines = [
         "Records on the behavioural model",
@@ -184,6 +308,7 @@ def main(arguments=None):
     parser.add_argument("--osdi", default="build/model/dewpa.osdi")
     parser.add_argument("--out", default="build/records")
     parser.add_argument("--doc", default="doc/model_records.rst")
+    parser.add_argument("--transistors", help="folder of the transistor runs of make records-check")
     options = parser.parse_args(arguments)
     os.makedirs(options.out, exist_ok=True)
     directory = os.path.abspath(options.out)
@@ -196,15 +321,28 @@ def main(arguments=None):
     outcomes = [("Parameter set", [f"Extracted at {options.corner} ({options.vdd:g} V, {options.temp:g} C): {card}."])]
     failed = False
 
+    checked = options.transistors is not None
+    if checked:
+        outcomes.append(("Transistor points", TRANSISTOR_TEXT))
+
     try:
         table = thd_amplitude(directory, osdi, params, options.vdd, options.temp)
-        rows = [[f"{row[0]:g}"] + [f"{value:.1f}" for value in row[1:]] for row in table]
-        body = ["THD (harmonics 2 to 9) of the differential output at 1 kHz, over the last four of six",
-                "periods, at +20 dB (code 10) and -5 dB (code 0). The amplitude is the output's, peak to",
-                "peak, and the input is set from the nominal gain. At code 0 an output of 0.8 Vpp or more",
-                "needs 1.4 Vpp or more at the input, which takes S into the estimated headroom of the I2",
-                "sink (vs_min), so those points show an estimated input range, not an extracted one.",
-                "Data: ``build/records/thd_amplitude.txt``.", ""] + table_rst(["output (Vpp)", "THD code 10 (dBc)", "THD code 0 (dBc)"], rows)
+        measured = transistor_thd(options.transistors) if checked else {}
+        rows = []
+        for row in table:
+            cells = [f"{row[0]:g}"]
+            for column, code in enumerate(THD_CODES, start=1):
+                cells.append(f"{row[column]:.1f}")
+                if checked:
+                    value = measured.get((code, round(row[0], 2)))
+                    cells.append("" if value is None else f"{value:.1f}")
+            rows.append(cells)
+        header = ["output (Vpp)"]
+        for code in THD_CODES:
+            header += [f"model, code {code} (dBc)"] + ([f"transistors, code {code} (dBc)"] if checked else [])
+        model = {(code, round(row[0], 2)): row[column] for row in table for column, code in enumerate(THD_CODES, 1)}
+        compared = [""] + differences(model, measured, "dB", 1, "Vpp") + THD_CHECK_TEXT if checked else []
+        body = THD_TEXT + compared + [""] + table_rst(header, rows)
     except MeasureError as error:
         failed = True
         body = [f"The record failed: {error}"]
@@ -216,8 +354,8 @@ def main(arguments=None):
                 f"rectangular FFT of {SPECTRUM_PERIODS*SPECTRUM_POINTS} points. Data: ``build/records/spectrum.txt``.",
                 "The model's curve holds only the transconductor's distortion, from its sweep with the",
                 "outputs held, and the model has neither noise nor mismatch, so the even harmonics and the",
-                "floor are numerical. Distortion from the output swing (M7 and the load resistors) is not",
-                "in the model, so these figures sit below those of the thd_high testbench on the transistors.",
+                "floor are numerical. The thd_high testbench reads about 4.5 dB more on the transistors",
+                "(see the THD record for the causes).",
                 ""] + table_rst(["figure", "value"], [
                     ["fundamental (V)", f"{figures['fundamental_v']:.4f}"],
                     ["THD, harmonics 2 to 9 (dBc)", f"{figures['thd_dbc']:.1f}"],
@@ -231,12 +369,22 @@ def main(arguments=None):
 
     try:
         table = gain_input_cm(directory, osdi, params, options.vdd, options.temp)
-        rows = [[f"{row[0]:.2f}"] + [f"{value:.3f}" for value in row[1:]] for row in table]
-        body = ["Gain at 1 kHz against the input common mode, with the output reference at 0.9 V. The",
-                "model's input range comes from its headroom parameters (vds1_min and vs_min), which are",
-                "design estimates and not extracted, so the edges of this record are estimates.",
-                "Data: ``build/records/gain_input_cm.txt``.", ""] + table_rst(
-                    ["input common mode (V)", "gain code 10 (dB)", "gain code 0 (dB)"], rows)
+        measured = transistor_gain(options.transistors) if checked else {}
+        rows = []
+        for row in table:
+            cells = [f"{row[0]:.2f}"]
+            for column, code in enumerate(THD_CODES, start=1):
+                cells.append(f"{row[column]:.3f}")
+                if checked:
+                    value = measured.get((code, round(row[0], 2)))
+                    cells.append("" if value is None else f"{value:.3f}")
+            rows.append(cells)
+        header = ["input common mode (V)"]
+        for code in THD_CODES:
+            header += [f"model, code {code} (dB)"] + ([f"transistors, code {code} (dB)"] if checked else [])
+        model = {(code, round(row[0], 2)): row[column] for row in table for column, code in enumerate(THD_CODES, 1)}
+        compared = [""] + differences(model, measured, "dB", 3, "V") + GAIN_CHECK_TEXT if checked else []
+        body = GAIN_TEXT + compared + [""] + table_rst(header, rows)
     except MeasureError as error:
         failed = True
         body = [f"The record failed: {error}"]

@@ -114,7 +114,7 @@ network over R_S, with the follower's gain and resistance, the conductance at S 
 mirror ratio. The `model` bench (`python3 -m measure.model`) takes every parameter from
 block runs on the extracted core at the corner, runs the model and the transistors at
 every code, and prints both figures below. The records too long for CI are in
-`doc/model_records.rst` (`make records`).
+`doc/model_records.rst` (`make records`, and with transistor points beside them `make records-check`).
 
 | Corner | model against transistors (at most 0.2 dB) | model gain error (at most 0.5 dB) |
 |---|---|---|

@@ -63,15 +63,15 @@ records: netlists decoder layout model
 	signoff sim signoff/dewpa.toml model --corner tt -j 1 --out build/records/extract
 	$(PYTHON) -m measure.records --params build/records/extract/spec/model/tt/params.txt --out build/records --doc doc/model_records.rst
 
-# the records again, with transistor points beside them: thd_high at 0.2, 0.8 and 1.6 Vpp
-# output (input peak = Vpp/2 over the nominal gain) and gain at four input common modes,
-# at typical, outside CI
+# the records again, with transistor points beside them: the thd_high deck at 0.2, 0.8 and
+# 1.6 Vpp output (input peak = Vpp/2 over the nominal gain) and the gain deck at four input
+# common modes, at typical, outside CI
 CHECK := build/records/check
 records-check: netlists decoder layout model
 	signoff sim signoff/dewpa.toml model --corner tt -j 1 --out build/records/extract
-	signoff sim signoff/dewpa.toml thd_high --corner tt -j 3 --at code=10 --at amp=0.01,0.04,0.08 --out $(CHECK)/thd_code10
-	signoff sim signoff/dewpa.toml thd_high --corner tt -j 3 --at code=0 --at amp=0.177828,0.711312,1.42262 --out $(CHECK)/thd_code0
-	signoff sim signoff/dewpa.toml gain --corner tt -j 3 --samples 0 --at vcm_in=0.6,0.7,0.9,1.2 --out $(CHECK)/gain
+	signoff sim signoff/dewpa.toml thd_record --corner tt -j 3 --at code=10 --at amp=0.01,0.04,0.08 --out $(CHECK)/thd_code10
+	signoff sim signoff/dewpa.toml thd_record --corner tt -j 3 --at code=0 --at amp=0.177828,0.711312,1.42262 --out $(CHECK)/thd_code0
+	signoff sim signoff/dewpa.toml gain_record --corner tt -j 3 --at vcm_in=0.6,0.7,0.9,1.2 --out $(CHECK)/gain
 	$(PYTHON) -m measure.records --params build/records/extract/spec/model/tt/params.txt --out build/records \
 		--transistors $(CHECK) --doc doc/model_records.rst
 

@@ -27,11 +27,12 @@ RUN_FOLDER = re.compile(r"^tt_(.+)$")
 
 TRANSISTOR_TEXT = [
     "``make records-check`` runs the same records again and puts transistor points beside the",
-    "model's. They come from the ``thd_high`` and ``gain`` testbenches at tt through ``signoff sim",
-    "... --at``, on the whole circuit with the extracted core, and sit in the columns marked",
-    "\"transistors\". THD is taken at 0.2, 0.8 and 1.6 Vpp output (the input peak is the output's",
-    "half amplitude over the nominal gain), and gain at input common modes of 0.6, 0.7, 0.9 and",
-    "1.2 V. The runs are in ``build/records/check/``.",
+    "model's, in the columns marked \"transistors\". They come from the decks of the ``thd_high``",
+    "and ``gain`` testbenches, run at tt on the whole circuit with the extracted core through",
+    "``signoff sim ... --at`` as the benches ``thd_record`` and ``gain_record``, which no row",
+    "judges. THD is taken at 0.2, 0.8 and 1.6 Vpp output (the input peak is the output's half",
+    "amplitude over the nominal gain), and gain at input common modes of 0.6, 0.7, 0.9 and 1.2 V.",
+    "The runs are in ``build/records/check/``.",
 ]
 
 THD_TEXT = [
@@ -226,9 +227,9 @@ def run_values(folder):
 
 
 def transistor_thd(directory):
-    """THD of the thd_high runs at tt, keyed by (code, output Vpp)."""
+    """THD of the thd_record runs (the thd_high deck) at tt, keyed by (code, output Vpp)."""
     found = {}
-    for folder in sorted(glob.glob(os.path.join(directory, "thd_code*", "spec", "thd_high", "tt_*"))):
+    for folder in sorted(glob.glob(os.path.join(directory, "thd_code*", "spec", "thd_record", "tt_*"))):
         values = run_values(folder)
         if "amp" not in values or "code" not in values:
             raise MeasureError(f"{folder}: no amp and code in the run's name")
@@ -237,14 +238,14 @@ def transistor_thd(directory):
         found[(code, vpp)] = read_figures(os.path.join(folder, "post.log"), ["thd_dbc"])["thd_dbc"]
     missing = [(code, vpp) for code in THD_CODES for vpp in CHECK_VPP if (code, vpp) not in found]
     if missing:
-        raise MeasureError(f"{directory}: no thd_high run on the transistors for (code, Vpp) {missing}")
+        raise MeasureError(f"{directory}: no thd_record run on the transistors for (code, Vpp) {missing}")
     return found
 
 
 def transistor_gain(directory):
-    """Gain of the gain runs at tt, keyed by (code, input common mode)."""
+    """Gain of the gain_record runs (the gain deck) at tt, keyed by (code, input common mode)."""
     found = {}
-    for folder in sorted(glob.glob(os.path.join(directory, "gain", "spec", "gain", "tt_*"))):
+    for folder in sorted(glob.glob(os.path.join(directory, "gain", "spec", "gain_record", "tt_*"))):
         level = round(run_values(folder).get("vcm_in", float("nan")), 2)
         if level not in CHECK_CM:
             raise MeasureError(f"{folder}: input common mode {level} is not a checked point")

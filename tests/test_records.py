@@ -5,13 +5,13 @@ from measure.wrdata import MeasureError
 
 
 def thd_run(root, folder, code, amp, thd):
-    path = root / folder / "spec" / "thd_high" / f"tt_amp_{amp}_code_{code}.0"
+    path = root / folder / "spec" / "thd_record" / f"tt_amp_{amp}_code_{code}.0"
     path.mkdir(parents=True)
     (path / "post.log").write_text(f"thd_dbc = {thd}\nfund_v = 0.1\n")
 
 
 def gain_run(root, level, gains):
-    path = root / "gain" / "spec" / "gain" / f"tt_vcm_in_{level}"
+    path = root / "gain" / "spec" / "gain_record" / f"tt_vcm_in_{level}"
     path.mkdir(parents=True)
     (path / "run.log").write_text("".join(f"gain_db_{code} = {value}\n" for code, value in gains.items()))
 
@@ -35,7 +35,7 @@ def test_transistor_points_are_keyed_by_output_amplitude(tmp_path):
 
 def test_missing_transistor_point_fails(tmp_path):
     thd_run(tmp_path, "thd_code10", 10, 0.01, -98.0)
-    with pytest.raises(MeasureError, match="no thd_high run"):
+    with pytest.raises(MeasureError, match="no thd_record run"):
         records.transistor_thd(tmp_path)
 
 
@@ -43,6 +43,6 @@ def test_gain_points_and_a_cut_log(tmp_path):
     for level in records.CHECK_CM:
         gain_run(tmp_path, level, {0: -4.97, 10: 19.93})
     assert records.transistor_gain(tmp_path)[(10, 0.6)] == 19.93
-    (tmp_path / "gain" / "spec" / "gain" / "tt_vcm_in_0.7" / "run.log").write_text("gain_db_0 = -4.97\n")
+    (tmp_path / "gain" / "spec" / "gain_record" / "tt_vcm_in_0.7" / "run.log").write_text("gain_db_0 = -4.97\n")
     with pytest.raises(MeasureError, match="gain_db_10"):
         records.transistor_gain(tmp_path)

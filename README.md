@@ -132,7 +132,8 @@ every code, and prints the agreement and the model's own gain error (rows
 leaves one unit out of one R_S string of the drawn core, and the model's gain error
 then reads above 0.5 dB. The records too long for CI (THD against amplitude, a long
 spectrum, gain against input common mode) run on the model and are kept in
-`doc/model_records.rst` (`make records`).
+`doc/model_records.rst` (`make records`), with transistor points beside them from `make
+records-check`.
 
 ### The decoder's flow
 

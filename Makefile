@@ -100,7 +100,7 @@ test: netlists decoder layout model
 	diff doc/characteristics.rst build/datasheet/characteristics.rst
 
 # datasheet table and plots in doc/, from the last whole run of signoff/dewpa.toml
-# (make test) and the model's records (make records)
+# (make test) and the records with their transistor points (make records-check)
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/dewpa --records build/records --out doc
 	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_core.gds --out doc/core_layout.png

@@ -184,8 +184,11 @@ comes from the extracted core, the Verilog-A model or the decoder's logic views.
 Typical curves
 --------------
 
-Each plot is drawn by ``scripts/datasheet.py`` (``make datasheet``) from the same run,
-except THD against amplitude, which comes from the model's record.
+Each plot is drawn by ``scripts/datasheet.py`` (``make datasheet``) from the same run, at
+tt unless its title says otherwise. THD against amplitude comes from ``make
+records-check`` instead: the model's curves at tt, with the parameters that the
+``model`` bench extracted there, beside transistor points of the thd_high deck at tt
+with the core extracted, and the two rows' own points from the run.
 
 .. image:: gain_response.png
 

@@ -5,7 +5,7 @@ The plan was read against the specification before any circuit was drawn, and ea
 fault was worked through as a concrete case at its worst corner. The layout plan was
 read the same way later (DR-8 to DR-12), and the cases that drawing the core and
 running the corner crossings raised follow them (DR-13 to DR-15). The model, the
-decoder's bench and its flow brought DR-16 to DR-23. The table keeps the
+decoder's bench and its flow brought DR-16 to DR-24. The table keeps the
 result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
 The last column names the run or row that now covers the case.
 
@@ -247,3 +247,15 @@ The last column names the run or row that now covers the case.
        it against the router log. ``measure/logic.py`` fails on a co-simulation
        warning or a failed Icarus shim.
      - Row flow_route_violations, and the decoder bench's own exit code.
+   * - DR-24
+     - Records too long for CI run on the model alone. Where the model's input range is
+       a design estimate, its THD at large amplitude and its gain at the edges of the
+       input common mode are estimates too (an estimated sink edge gave -22 dBc at
+       code 0, 0.8 Vpp, against -55.6 dBc on the transistors).
+     - minor
+     - The ``model`` bench extracts the edges of the I2 sink and of M1 and the bias
+       currents from block runs, and ``make records-check`` puts transistor points at
+       tt beside each record. A miss between the two is written in the record with its
+       cause.
+     - ``tests/test_model.py`` (known answers of the input-range parameters),
+       ``doc/model_records.rst`` (model and transistors side by side).

@@ -150,3 +150,22 @@ The stock flow passed with routing violations left
    With ``DETAILED_ROUTE_END_ITERATION=0`` the flow exited 0 with two shorts listed in
    ``5_route_drc.rpt``. ``flow/run.py`` reads the count from the router's report and
    checks it against the router log's last count, never the flow's exit code.
+
+The model's estimated input range clipped S
+   With the I2 sink's edge (``vs_min``) left at a design estimate of 0.2 V, the model gave
+   -22.4 dBc at code 0 and 0.8 Vpp output, where the transistors give -55.6 dBc
+   (``make records-check``, tt). The ``model`` bench now extracts the edges of the sink and
+   of M1, and the bias currents, from input common-mode sweeps and bias points of the
+   extracted core, and the model gives -58.4 dBc there.
+
+Slow common-mode sweeps in the model bench
+   The first input common-mode sweep (0.2 V to 1.7 V in 10 mV steps) took the ``model``
+   bench to 68 s at ss_0c_1v62, because each held DC point of the extracted core needs
+   hundreds of Newton iterations. The sweep now starts just where S reaches ground, steps
+   by 30 mV, and runs the stepped part above 0.88 V alone, for 59 s at ss_0c_1v62.
+
+Record runs stopped on a row's limit
+   ``make records-check`` ran the THD points through the thd_high bench, and ``signoff
+   sim`` stopped with exit 1 at 1.6 Vpp, code 0 (-17 dBc), which misses thd_max_gain by
+   design of the point. The record points now run through the benches thd_record and
+   gain_record, which use the same decks and which no row judges.

@@ -589,23 +589,30 @@ def model_card(params):
     return " ".join(f"{name}={value:.9g}" for name, value in sorted(params.items()))
 
 
-def model_deck(header, osdi, params):
+def model_instance(params):
+    """The model with the benches' 10 k source resistors, 1 pF loads and the decoder's outputs
+    for the code in .param code."""
     return f"""\
-Dewpa gain of every code, Verilog-A model
-{bench_circuit(header, os.devnull, 1)}
-ndut vdd 0 inp_pin inn_pin outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
-.model dewpa_model dewpa_va {model_card(params)}
 rsrcp inp inp_pin 10k
 rsrcn inn inn_pin 10k
+ndut vdd 0 inp_pin inn_pin outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
+.model dewpa_model dewpa_va {model_card(params)}
 cloadp outp 0 1p
 cloadn outn 0 1p
-.param code=10
 .param distance={{10 - min(code, 10)}}
 vsel1 rs_sel1 0 {{vdd*(floor(distance/4) == 1)}}
 vsel0 rs_sel0 0 {{vdd*(floor(distance/4) == 0)}}
 ven2 sh_en2 0 {{vdd*(distance - 4*floor(distance/4) >= 3)}}
 ven1 sh_en1 0 {{vdd*(distance - 4*floor(distance/4) >= 2)}}
-ven0 sh_en0 0 {{vdd*(distance - 4*floor(distance/4) >= 1)}}
+ven0 sh_en0 0 {{vdd*(distance - 4*floor(distance/4) >= 1)}}"""
+
+
+def model_deck(header, osdi, params):
+    return f"""\
+Dewpa gain of every code, Verilog-A model
+{bench_circuit(header, os.devnull, 1)}
+.param code=10
+{model_instance(params)}
 .control
 pre_osdi {osdi}
 .endc

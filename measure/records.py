@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import wrdata
-from .model import FIGURE, MeasureError, read_figures, simulate
+from .model import FIGURE, MeasureError, model_instance, read_figures, simulate
 from .thd import thd
 from .waveform import resample, strictly_increasing
 
@@ -90,7 +90,6 @@ def read_params(path):
 
 
 def deck(title, osdi, params, control, vdd, temp):
-    card = " ".join(f"{name}={value:.9g}" for name, value in sorted(params.items()))
     return f"""\
 {title}
 .param vdd={vdd}
@@ -105,18 +104,7 @@ vcmin cmin 0 {{vcm_in}}
 vd vd 0 dc 0 ac 1 sin(0 {{amp}} {FREQUENCY:g})
 esrcp inp cmin vd 0 0.5
 esrcn inn cmin vd 0 -0.5
-rsrcp inp inp_pin 10k
-rsrcn inn inn_pin 10k
-ndut vdd 0 inp_pin inn_pin outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
-.model dewpa_model dewpa_va {card}
-cloadp outp 0 1p
-cloadn outn 0 1p
-.param distance={{10 - min(code, 10)}}
-vsel1 rs_sel1 0 {{vdd*(floor(distance/4) == 1)}}
-vsel0 rs_sel0 0 {{vdd*(floor(distance/4) == 0)}}
-ven2 sh_en2 0 {{vdd*(distance - 4*floor(distance/4) >= 3)}}
-ven1 sh_en1 0 {{vdd*(distance - 4*floor(distance/4) >= 2)}}
-ven0 sh_en0 0 {{vdd*(distance - 4*floor(distance/4) >= 1)}}
+{model_instance(params)}
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -270,6 +258,29 @@ def differences(model, measured, unit, digits, where):
     return lines
 
 
+def beside(table, measured, first, first_format, unit, digits, where):
+    """Rows of a record's table at codes 10 and 0, with the transistor points beside the model's
+    where measured holds them, and the lines that compare the two."""
+    rows = []
+    for row in table:
+        cells = [first_format.format(row[0])]
+        for column, code in enumerate(THD_CODES, start=1):
+            cells.append(f"{row[column]:.{digits}f}")
+            if measured is not None:
+                value = measured.get((code, round(row[0], 2)))
+                cells.append("" if value is None else f"{value:.{digits}f}")
+        rows.append(cells)
+    header = [first]
+    for code in THD_CODES:
+        header.append(f"model, code {code} ({unit})")
+        if measured is not None:
+            header.append(f"transistors, code {code} ({unit})")
+    if measured is None:
+        return header, rows, []
+    model = {(code, round(row[0], 2)): row[column] for row in table for column, code in enumerate(THD_CODES, 1)}
+    return header, rows, [""] + differences(model, measured, "dB", digits, where)
+
+
 def document(path, params_path, corner, outcomes):
     lines = [
         "Records on the behavioural model",
@@ -327,32 +338,17 @@ def main(arguments=None):
     if checked:
         outcomes.append(("Transistor points", TRANSISTOR_TEXT))
 
-    try:
-        table = thd_amplitude(directory, osdi, params, options.vdd, options.temp)
-        measured = transistor_thd(options.transistors) if checked else {}
-        rows = []
-        for row in table:
-            cells = [f"{row[0]:g}"]
-            for column, code in enumerate(THD_CODES, start=1):
-                cells.append(f"{row[column]:.1f}")
-                if checked:
-                    value = measured.get((code, round(row[0], 2)))
-                    cells.append("" if value is None else f"{value:.1f}")
-            rows.append(cells)
-        header = ["output (Vpp)"]
-        for code in THD_CODES:
-            header += [f"model, code {code} (dBc)"] + ([f"transistors, code {code} (dBc)"] if checked else [])
-        model = {(code, round(row[0], 2)): row[column] for row in table for column, code in enumerate(THD_CODES, 1)}
-        compared = [""] + differences(model, measured, "dB", 1, "Vpp") + THD_CHECK_TEXT if checked else []
-        body = THD_TEXT + compared + [""] + table_rst(header, rows)
-    except MeasureError as error:
-        failed = True
-        body = [f"The record failed: {error}"]
-    outcomes.append(("THD against amplitude", body))
+    run = (directory, osdi, params, options.vdd, options.temp)
 
-    try:
-        figures = spectrum(directory, osdi, params, options.vdd, options.temp)
-        body = [f"Code 10, 400 mVpp at the output, {SPECTRUM_PERIODS} periods of 1 kHz after two to settle, one",
+    def thd_record():
+        table = thd_amplitude(*run)
+        measured = transistor_thd(options.transistors) if checked else None
+        header, rows, compared = beside(table, measured, "output (Vpp)", "{:g}", "dBc", 1, "Vpp")
+        return THD_TEXT + (compared + THD_CHECK_TEXT if checked else []) + [""] + table_rst(header, rows)
+
+    def spectrum_record():
+        figures = spectrum(*run)
+        return [f"Code 10, 400 mVpp at the output, {SPECTRUM_PERIODS} periods of 1 kHz after two to settle, one",
                 f"rectangular FFT of {SPECTRUM_PERIODS*SPECTRUM_POINTS} points. Data: ``build/records/spectrum.txt``.",
                 "The model's curve holds only the transconductor's distortion, from its sweep with the",
                 "outputs held, and the model has neither noise nor mismatch, so the even harmonics and the",
@@ -364,33 +360,22 @@ def main(arguments=None):
                     ["second harmonic (dBc)", f"{figures['h2_dbc']:.1f}"],
                     ["third harmonic (dBc)", f"{figures['h3_dbc']:.1f}"],
                     ["median of the other bins (dBc)", f"{figures['floor_dbc']:.1f}"]])
-    except MeasureError as error:
-        failed = True
-        body = [f"The record failed: {error}"]
-    outcomes.append(("Long spectrum", body))
 
-    try:
-        table = gain_input_cm(directory, osdi, params, options.vdd, options.temp)
-        measured = transistor_gain(options.transistors) if checked else {}
-        rows = []
-        for row in table:
-            cells = [f"{row[0]:.2f}"]
-            for column, code in enumerate(THD_CODES, start=1):
-                cells.append(f"{row[column]:.3f}")
-                if checked:
-                    value = measured.get((code, round(row[0], 2)))
-                    cells.append("" if value is None else f"{value:.3f}")
-            rows.append(cells)
-        header = ["input common mode (V)"]
-        for code in THD_CODES:
-            header += [f"model, code {code} (dB)"] + ([f"transistors, code {code} (dB)"] if checked else [])
-        model = {(code, round(row[0], 2)): row[column] for row in table for column, code in enumerate(THD_CODES, 1)}
-        compared = [""] + differences(model, measured, "dB", 3, "V") + GAIN_CHECK_TEXT if checked else []
-        body = GAIN_TEXT + compared + [""] + table_rst(header, rows)
-    except MeasureError as error:
-        failed = True
-        body = [f"The record failed: {error}"]
-    outcomes.append(("Gain against input common mode", body))
+    def gain_record():
+        table = gain_input_cm(*run)
+        measured = transistor_gain(options.transistors) if checked else None
+        header, rows, compared = beside(table, measured, "input common mode (V)", "{:.2f}", "dB", 3, "V")
+        return GAIN_TEXT + (compared + GAIN_CHECK_TEXT if checked else []) + [""] + table_rst(header, rows)
+
+    # a record that fails is written down as such, and the others still run
+    for title, record in [("THD against amplitude", thd_record), ("Long spectrum", spectrum_record),
+                          ("Gain against input common mode", gain_record)]:
+        try:
+            body = record()
+        except MeasureError as error:
+            failed = True
+            body = [f"The record failed: {error}"]
+        outcomes.append((title, body))
 
     document(options.doc, options.params, options.corner, outcomes)
     if failed:

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from measure import wrdata  # noqa: E402
+from measure import records, wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_0c_1v62", "ss_85c_1v62", "ff_85c_1v62", "ff_0c_1v98"]
 CODES = range(11)
@@ -251,27 +251,33 @@ def plot_noise(spec, output):
     finish(figure, axes, "Input-referred noise density at +20 dB, extracted core", output)
 
 
-def plot_thd(records, values, output):
-    path = os.path.join(records, "thd_amplitude.txt")
+def plot_thd(folder, values, output):
+    path = os.path.join(folder, "thd_amplitude.txt")
     if not os.path.exists(path):
-        raise DatasheetError(f"{path}: missing; run 'make records' first")
-    data = np.loadtxt(path, comments="#")
+        raise DatasheetError(f"{path}: missing; run 'make records-check' first")
     with open(path) as handle:
-        header = [line for line in handle if line.startswith("#")][-1].lstrip("#").split()
-    figure, axes = plt.subplots(figsize=(6, 3.2))
-    for column in range(1, data.shape[1]):
-        axes.plot(data[:, 0]*1e3, data[:, column], marker=".", linewidth=1,
-                  label=f"model, {header[column]}")
-    transistors = {"thd_max_gain": "code 10", "thd_min_gain": "code 0"}
-    for name, label in transistors.items():
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    measured = records.transistor_thd(os.path.join(folder, "check"))
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for column, name in enumerate(header[1:], start=1):
+        code = int(name.split("code")[1])
+        line, = axes.plot(data[:, 0]*1e3, data[:, column], linewidth=1, label=f"model, code {code}")
+        points = sorted((vpp, thd) for (other, vpp), thd in measured.items() if other == code)
+        axes.plot([vpp*1e3 for vpp, _ in points], [thd for _, thd in points], marker="o", linestyle="none",
+                  color=line.get_color(), label=f"transistors, code {code}")
+    # the rows' own points: 400 mVpp out at code 10, 400 mVpp in (225 mVpp out) at code 0
+    for name, vpp, label in [("thd_max_gain", 400, "row thd_max_gain"),
+                             ("thd_min_gain", 400*10**(-5/20), "row thd_min_gain")]:
         typical = [value for where, value in values[name] if where == "tt"]
-        axes.plot([400], typical, marker="x", linestyle="none", markersize=7,
-                  label=f"transistors, {label}, tt")
+        axes.plot([vpp], typical, marker="x", linestyle="none", markersize=7, label=label)
     axes.axhline(-46, color="red", linewidth=0.8)
-    axes.set_xlabel("amplitude (mVpp)")
+    axes.set_xscale("log")
+    axes.set_xlabel("output amplitude (mVpp)")
     axes.set_ylabel("THD (dBc)")
     axes.legend(fontsize=6)
-    finish(figure, axes, "THD at 1 kHz against amplitude", output)
+    finish(figure, axes, "THD at 1 kHz against amplitude, tt: model, and transistors with the core extracted",
+           output)
 
 
 def plot_startup(spec, output):
@@ -337,7 +343,7 @@ def main(arguments=None):
                   os.path.join(arguments.out, "gain_change.png"), zoom=(5.9, 6.3))
         plot_wave(spec, "walk", "Codes 0 to 10 loaded through the pins, extracted core, tt",
                   os.path.join(arguments.out, "walk.png"))
-    except (DatasheetError, wrdata.MeasureError, OSError) as error:
+    except (DatasheetError, wrdata.MeasureError, records.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

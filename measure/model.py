@@ -545,32 +545,23 @@ print load_cm_on_re
 
 
 def circuit_deck(header, netlist, root):
+    """The gain bench's circuit: the top level with the benches' own source, pin drivers, load
+    and supplies, the code held on the pins."""
     return f"""\
 Dewpa gain of every code, whole circuit on transistors
-{bench_circuit(header, netlist, 1)}
+.include {header}
+.include {netlist}
 .include {root}/spice/dewpa.spice
-xdut vdd 0 inp_pin inn_pin outp outn vocm ibias code3 code2 code1 code0 load rstn dewpa
-rsrcp inp inp_pin 10k
-rsrcn inn inn_pin 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
-.param code=10
-vcode3 code3 0 {{vdd*floor(code/8)}}
-vcode2 code2 0 {{vdd*(floor(code/4) - 2*floor(code/8))}}
-vcode1 code1 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vcode0 code0 0 {{vdd*(code - 2*floor(code/2))}}
-vload load 0 {{vdd}}
-vrstn rstn 0 {{vdd}}
-.nodeset v(xdut.xcore.xp)={{vdd - 0.55}} v(xdut.xcore.xn)={{vdd - 0.55}}
-.nodeset v(xdut.xcore.g3p)={{vdd - 0.55}} v(xdut.xcore.g3n)={{vdd - 0.55}}
-.nodeset v(xdut.xcore.sp)=0.55 v(xdut.xcore.sn)=0.55
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.vcm)=0.9 v(xdut.vcmfb)=1.08
-{code_loop()}
+.include {root}/benches/fixture.spice
+.include {root}/benches/supplies.spice
+.include {root}/benches/static_code.spice
+vd vd 0 dc 0 ac 1
+{code_loop("inp", "inn")}
 """
 
 
-def code_loop():
-    return """\
+def code_loop(plus, minus):
+    return f"""\
 .control
 set num_threads=1
 set numdgt=12
@@ -578,7 +569,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10
   alterparam code = $code
   reset
   ac lin 1 1k 1k
-  let gain_db_$code = db((v(outp) - v(outn))/(v(inp_pin) - v(inn_pin)))
+  let gain_db_$code = db((v(outp) - v(outn))/(v({plus}) - v({minus})))
   print gain_db_$code
 end
 .endc
@@ -616,7 +607,7 @@ Dewpa gain of every code, Verilog-A model
 .control
 pre_osdi {osdi}
 .endc
-{code_loop()}
+{code_loop("inp_pin", "inn_pin")}
 """
 
 

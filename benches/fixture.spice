@@ -6,7 +6,7 @@ esrcn inn_src cmin vd 0 -0.5
 rsrcp inp_src inp 10k
 rsrcn inn_src inn 10k
 
-xdut vdd 0 inp inn outp outn vocm ibias code3 code2 code1 code0 load rstn dewpa
+xdut vdd 0 inp inn outp outn vocm ibias code3 code2 code1 code0 load rstn pd dewpa
 
 * decoder pins driven by kit buffers on vdd, as from the chip's logic. They draw through
 * vlogic, so the supply testbench can leave their current out of Dewpa's.
@@ -17,6 +17,7 @@ xdrvcode1 code1_in 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_1
 xdrvcode0 code0_in 0 0 vdd_logic vdd_logic code0 sky130_fd_sc_hd__buf_1
 xdrvload load_in 0 0 vdd_logic vdd_logic load sky130_fd_sc_hd__buf_1
 xdrvrstn rstn_in 0 0 vdd_logic vdd_logic rstn sky130_fd_sc_hd__buf_1
+xdrvpd pd_in 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_1
 
 * ADC sampling capacitors
 cloadp outp 0 1p

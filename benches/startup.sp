@@ -15,6 +15,7 @@ vcode1 code1_in 0 pwl(0 0 {tramp} {vdd})
 vcode0 code0_in 0 0
 vload load_in 0 0
 vrstn rstn_in 0 pwl(0 0 {tramp + 200u} 0 {tramp + 200.1u} {vdd})
+vpd pd_in 0 0
 
 vd vd 0 dc 0 sin(0 50m 1k 1m)
 

@@ -12,4 +12,4 @@ vrstn rstn_in 0 {vdd}
 * otherwise send .noise's operating point to its transient fallback at tt and ff_0c_1v98
 .nodeset v(code3)={vdd*floor(code/8)} v(code2)={vdd*(floor(code/4) - 2*floor(code/8))}
 .nodeset v(code1)={vdd*(floor(code/2) - 2*floor(code/4))} v(code0)={vdd*(code - 2*floor(code/2))}
-.nodeset v(load)={vdd} v(rstn)={vdd}
+.nodeset v(load)={vdd} v(rstn)={vdd} v(pd)=0

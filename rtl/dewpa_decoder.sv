@@ -3,13 +3,18 @@
 // gain_code while gain_load is high and hold it when gain_load falls, and
 // rst_n clears them to code 0 (-5 dB) at once. We latch the raw code and decode
 // behind the latches, so the cleared state needs only reset-to-zero latch cells.
+// pd passes straight to sleep and sleep_n for the analog cells' power-down switches,
+// without a latch, so the latches keep their code through power-down.
 
 module dewpa_decoder (
     input  logic [3:0] gain_code,
     input  logic       gain_load,
     input  logic       rst_n,
+    input  logic       pd,
     output logic [1:0] rs_sel,
-    output logic [2:0] sh_en
+    output logic [2:0] sh_en,
+    output logic       sleep,
+    output logic       sleep_n
 );
 
     logic [3:0] code_held;
@@ -50,5 +55,9 @@ module dewpa_decoder (
             2'd3: sh_en = 3'b111;
         endcase
     end
+
+    // power-down, a buffer and an inverter in the netlist
+    assign sleep = pd;
+    assign sleep_n = ~pd;
 
 endmodule

@@ -33,6 +33,9 @@ setundef -zero
 splitnets
 opt_clean -purge
 
+# sleep would otherwise be a bare wire from pd, which a netlist of cells can't carry
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
+
 # checks
 # Four reset latches, gated straight by gain_load and cleared straight by rst_n.
 read_liberty -lib $liberty
@@ -42,6 +45,8 @@ select -assert-count 4 t:sky130_fd_sc_hd__dl*
 select -assert-count 4 t:sky130_fd_sc_hd__dlrtp_1
 select -assert-count 4 w:gain_load %x:+\[GATE\] t:sky130_fd_sc_hd__dlrtp_1 %i
 select -assert-count 4 w:rst_n %x:+\[RESET_B\] t:sky130_fd_sc_hd__dlrtp_1 %i
+select -assert-count 1 w:pd %x:+\[A\] t:sky130_fd_sc_hd__buf_1 %i
+select -assert-count 1 w:pd %x:+\[A\] t:sky130_fd_sc_hd__*inv_* %i
 check -assert
 stat -liberty $liberty
 

@@ -1,6 +1,6 @@
 * Dewpa programmable-gain amplifier, top level
 
-.subckt dewpa vdd vss inp inn outp outn vocm ibias gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n
+.subckt dewpa vdd vss inp inn outp outn vocm ibias gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n pd
 
 xbias vdd vss ibias vbn vbnc vbp vbpc dewpa_bias
 
@@ -12,6 +12,6 @@ rbrkcm vcmfb_ota vcmfb sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 xcore vdd vss inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
 
-xdec gain_code0 gain_code1 gain_code2 gain_code3 gain_load rs_sel0 rs_sel1 rst_n sh_en0 sh_en1 sh_en2 vdd vss dewpa_decoder
+xdec gain_code0 gain_code1 gain_code2 gain_code3 gain_load pd rs_sel0 rs_sel1 rst_n sh_en0 sh_en1 sh_en2 sleep sleep_n vdd vss dewpa_decoder
 
 .ends dewpa

@@ -21,4 +21,11 @@ set_input_delay -clock_fall -min 0 -clock gain_load [get_ports {gain_code[*] rst
 
 # The core's gain switches must take a new code within a period of the strobe, and
 # the last fifth of it is left for the switches and the wiring into the core.
-set_output_delay [expr {0.2 * $period}] -clock gain_load [all_outputs]
+set_output_delay [expr {0.2 * $period}] -clock gain_load [get_ports {rs_sel[*] sh_en[*]}]
+
+# pd is an asynchronous level from the chip's power manager and has no clock of its
+# own, so an input delay against gain_load would time a relation that does not exist.
+# It only has to reach the power-down switches quickly next to the microseconds the
+# analog cells take, so the path to sleep and sleep_n is bounded by a fifth of the
+# strobe period, the margin the other outputs get. No hold check applies to a level.
+set_max_delay [expr {0.2 * $period}] -from [get_ports pd] -to [get_ports {sleep sleep_n}]

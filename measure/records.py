@@ -8,8 +8,10 @@ import sys
 
 import numpy as np
 
+from model import decks
+
 from . import wrdata
-from .model import FIGURE, MeasureError, model_instance, read_figures, simulate
+from .model import FIGURE, MeasureError, read_figures
 from .thd import thd
 from .waveform import resample, strictly_increasing
 
@@ -89,52 +91,17 @@ def read_params(path):
     return read_figures(path, names)
 
 
-def deck(title, osdi, params, control, vdd, temp):
-    return f"""\
-{title}
-.param vdd={vdd}
-.param code=10
-.param amp=0
-.param vcm_in=0.9
-.temp {temp}
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
-vsupply vdd 0 {{vdd}}
-vref vocm 0 0.9
-vcmin cmin 0 {{vcm_in}}
-vd vd 0 dc 0 ac 1 sin(0 {{amp}} {FREQUENCY:g})
-esrcp inp cmin vd 0 0.5
-esrcn inn cmin vd 0 -0.5
-{model_instance(params)}
-.control
-pre_osdi {osdi}
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
-
-
 def nominal_gain(code):
     return 10**((-5 + 2.5*min(code, 10))/20)
 
 
-def thd_amplitude(directory, osdi, params, vdd, temp):
-    lines = []
-    for code in THD_CODES:
-        for index, vpp in enumerate(AMPLITUDES_VPP):
-            amplitude = vpp/2/nominal_gain(code)
-            lines += [f"alterparam code = {code}", f"alterparam amp = {amplitude:.9g}", "reset",
-                      "tran 1u 6m 0 1u", f"wrdata thd_{code}_{index}.txt v(outp)-v(outn)"]
-    simulate(directory, "thd_amplitude", deck("Dewpa model, THD against amplitude", osdi, params,
-                                              "\n".join(lines), vdd, temp))
+def thd_amplitude(directory):
+    decks.simulate(directory, "thd_amplitude")
     table = np.zeros((len(AMPLITUDES_VPP), 1 + len(THD_CODES)))
     table[:, 0] = AMPLITUDES_VPP
     for column, code in enumerate(THD_CODES, start=1):
         for index in range(len(AMPLITUDES_VPP)):
-            data = wrdata.read(os.path.join(directory, f"thd_{code}_{index}.txt"))
+            data = wrdata.read(os.path.join(directory, f"thd_{code}_{AMPLITUDES_VPP[index]:g}.txt"))
             signal = data.vector(data.names[0])
             table[index, column] = thd(data.scale, signal, FREQUENCY, 4)[0]
     header = "amplitude_vpp " + " ".join(f"thd_dbc_code{code}" for code in THD_CODES)
@@ -142,13 +109,8 @@ def thd_amplitude(directory, osdi, params, vdd, temp):
     return table
 
 
-def spectrum(directory, osdi, params, vdd, temp):
-    amplitude = 0.4/2/nominal_gain(10)
-    stop = (SPECTRUM_PERIODS + 2)/FREQUENCY
-    step = 1/(FREQUENCY*SPECTRUM_POINTS)
-    control = "\n".join(["alterparam code = 10", f"alterparam amp = {amplitude:.9g}", "reset",
-                         f"tran {step:.9g} {stop:.9g} 0 {step:.9g}", "wrdata spectrum_wave.txt v(outp)-v(outn)"])
-    simulate(directory, "spectrum", deck("Dewpa model, long spectrum at +20 dB", osdi, params, control, vdd, temp))
+def spectrum(directory):
+    decks.simulate(directory, "spectrum")
     data = wrdata.read(os.path.join(directory, "spectrum_wave.txt"))
     time, signal = strictly_increasing(data.scale, data.vector(data.names[0]))
     start = time[-1] - SPECTRUM_PERIODS/FREQUENCY
@@ -170,15 +132,8 @@ def spectrum(directory, osdi, params, vdd, temp):
             "floor_dbc": float(np.median(others))}
 
 
-def gain_input_cm(directory, osdi, params, vdd, temp):
-    lines = []
-    for code in THD_CODES:
-        for index, level in enumerate(INPUT_CM):
-            lines += [f"alterparam code = {code}", f"alterparam vcm_in = {level}", "reset", "ac lin 1 1k 1k",
-                      f"let gain_{code}_{index} = db((v(outp) - v(outn))/(v(inp_pin) - v(inn_pin)))",
-                      f"print gain_{code}_{index}"]
-    log = simulate(directory, "gain_input_cm", deck("Dewpa model, gain against input common mode", osdi, params,
-                                                    "\n".join(lines), vdd, temp))
+def gain_input_cm(directory):
+    log = decks.simulate(directory, "gain_input_cm")
     names = [f"gain_{code}_{index}" for code in THD_CODES for index in range(len(INPUT_CM))]
     values = read_figures(log, names)
     table = np.zeros((len(INPUT_CM), 1 + len(THD_CODES)))
@@ -338,16 +293,17 @@ def main(arguments=None):
     if checked:
         outcomes.append(("Transistor points", TRANSISTOR_TEXT))
 
-    run = (directory, osdi, params, options.vdd, options.temp)
+    decks.prepare(directory, params=params, osdi=osdi)
+    decks.write_conditions(directory, options.vdd, options.temp)
 
     def thd_record():
-        table = thd_amplitude(*run)
+        table = thd_amplitude(directory)
         measured = transistor_thd(options.transistors) if checked else None
         header, rows, compared = beside(table, measured, "output (Vpp)", "{:g}", "dBc", 1, "Vpp")
         return THD_TEXT + (compared + THD_CHECK_TEXT if checked else []) + [""] + table_rst(header, rows)
 
     def spectrum_record():
-        figures = spectrum(*run)
+        figures = spectrum(directory)
         return [f"Code 10, 400 mVpp at the output, {SPECTRUM_PERIODS} periods of 1 kHz after two to settle, one",
                 f"rectangular FFT of {SPECTRUM_PERIODS*SPECTRUM_POINTS} points. Data: ``build/records/spectrum.txt``.",
                 "The model's curve holds only the transconductor's distortion, from its sweep with the",
@@ -362,7 +318,7 @@ def main(arguments=None):
                     ["median of the other bins (dBc)", f"{figures['floor_dbc']:.1f}"]])
 
     def gain_record():
-        table = gain_input_cm(*run)
+        table = gain_input_cm(directory)
         measured = transistor_gain(options.transistors) if checked else None
         header, rows, compared = beside(table, measured, "input common mode (V)", "{:.2f}", "dB", 3, "V")
         return GAIN_TEXT + (compared + GAIN_CHECK_TEXT if checked else []) + [""] + table_rst(header, rows)

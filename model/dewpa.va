@@ -8,9 +8,9 @@
 // smooth max(x, 0) of width w
 `define ramp(x, w) (0.5*((x) + sqrt((x)*(x) + (w)*(w))))
 
-module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0);
-    inout vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0;
-    electrical vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0;
+module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0, pd);
+    inout vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0, pd;
+    electrical vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, sh_en1, sh_en0, pd;
 
     // degeneration strings, Sp to mid and mid to Sn
     electrical sp, ap, bp, mid, bn, an, sn;
@@ -18,6 +18,8 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     electrical tap, m2p, m2n, m1p, m1n, m0p, m0n;
     // boost loop lag and CMFB state, 1 V per uA
     electrical lagp, lagn, cmx;
+    // bias recovery after power-down, 1 V when settled
+    electrical awake;
 
     // R_S string, per side
     parameter real rs1 = 50e3 from (0:inf);
@@ -71,8 +73,15 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     // switch threshold width
     parameter real vsw = 0.03 from (0:inf);
 
+    // power-down: supply current, and the time constant of the bias and CMFB recovery.
+    // Both are placeholders until the power_down and wake benches measure them: 10 nA
+    // against the 50 nA allowed at tt, and 20 us, which settles to 1 % in about 90 us
+    // as the architecture estimates.
+    parameter real idd_pd = 10e-9 from [0:inf);
+    parameter real tau_wake = 20e-6 from (0:inf);
+
     real half, s0, s1, e0, e1, e2, gfol, fin_p, fin_n, fs_p, fs_n;
-    real i3, isp, isn, ip, in, uip, uin, fo_p, fo_n, gsat, vs0;
+    real i3, isp, isn, ip, in, uip, uin, fo_p, fo_n, gsat, vs0, run, live;
 
     analog begin
         half = V(vdd, vss)/2;
@@ -81,6 +90,12 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         e0 = `step(V(sh_en0, vss) - half, vsw);
         e1 = `step(V(sh_en1, vss) - half, vsw);
         e2 = `step(V(sh_en2, vss) - half, vsw);
+
+        // power-down acts at once, and the bias comes back with tau_wake once pd falls
+        run = `step(half - V(pd, vss), vsw);
+        I(awake, vss) <+ V(awake, vss) - run;
+        I(awake, vss) <+ tau_wake*ddt(V(awake, vss));
+        live = run*V(awake, vss);
 
         // R_S strings and switches
         I(sp, ap) <+ V(sp, ap)/rs1;
@@ -124,11 +139,12 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(lagn, vss) <+ V(lagn, vss) - 1e6*(uin + k2*(uin - i3)*(uin - i3)/i3 + k3*(uin - i3)*(uin - i3)*(uin - i3)/(i3*i3));
         I(lagn, vss) <+ ddt(V(lagn, vss))/(`M_TWO_PI*fboost);
 
-        // M7 copies into the outputs, and loses its current as its Vsd runs out
+        // M7 copies into the outputs, and loses its current as its Vsd runs out.
+        // In power-down M7 is off and R_L takes the outputs to vss.
         fo_p = `step(V(vdd, outp) - vsd7_min, vedge);
         fo_n = `step(V(vdd, outn) - vsd7_min, vedge);
-        I(vdd, outp) <+ mirror*fo_p*V(lagp, vss)*1e-6 + go7*V(vdd, outp);
-        I(vdd, outn) <+ mirror*fo_n*V(lagn, vss)*1e-6 + go7*V(vdd, outn);
+        I(vdd, outp) <+ live*(mirror*fo_p*V(lagp, vss)*1e-6 + go7*V(vdd, outp));
+        I(vdd, outn) <+ live*(mirror*fo_n*V(lagn, vss)*1e-6 + go7*V(vdd, outn));
 
         // load: R_L, Rc with its tap, shunts switched at their midpoints, wiring capacitance
         I(outp, vss) <+ V(outp, vss)/rl + ddt(cout*V(outp, vss));
@@ -145,11 +161,12 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(m2n, outn) <+ V(m2n, outn)/(rsh2/2);
         I(m2p, m2n) <+ V(m2p, m2n)*(e2/ron_sh + 1e-12);
 
-        // CMFB: amplifier with one pole, steering I2 of both halves
-        I(cmx, vss) <+ V(cmx, vss) - 1e6*cm_gain*(V(vocm, tap) + cm_offset)/(rl*mirror);
+        // CMFB: amplifier with one pole, steering I2 of both halves. Its drive stops in
+        // power-down, so the state keeps about its running value instead of winding up.
+        I(cmx, vss) <+ V(cmx, vss) - live*1e6*cm_gain*(V(vocm, tap) + cm_offset)/(rl*mirror);
         I(cmx, vss) <+ ddt(V(cmx, vss))/(`M_TWO_PI*cm_pole);
 
         // rest of the supply: Ib of both halves, bias, CMFB amplifier and steering branch
-        I(vdd, vss) <+ 2*ib + irest + uip + uin;
+        I(vdd, vss) <+ live*(2*ib + irest + uip + uin) + (1 - live)*idd_pd;
     end
 endmodule

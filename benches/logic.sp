@@ -15,13 +15,13 @@ esrcn inn_src cmin vd 0 -0.5
 rsrcp inp_src inp 10k
 rsrcn inn_src inn 10k
 
-* decoder pins into the RTL, one vector each way (gain_code3 first)
-apins [gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n]
-+ [d_gain_code3 d_gain_code2 d_gain_code1 d_gain_code0 d_gain_load d_rst_n] pin_adc
-adecoder [d_gain_code3 d_gain_code2 d_gain_code1 d_gain_code0 d_gain_load d_rst_n]
-+ [d_rs_sel1 d_rs_sel0 d_sh_en2 d_sh_en1 d_sh_en0] decoder
-acontrols [d_rs_sel1 d_rs_sel0 d_sh_en2 d_sh_en1 d_sh_en0]
-+ [rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0] control_dac
+* decoder pins into the RTL, one vector each way (gain_code3 first); sleep drives the model's pd
+apins [gain_code3 gain_code2 gain_code1 gain_code0 gain_load rst_n pd]
++ [d_gain_code3 d_gain_code2 d_gain_code1 d_gain_code0 d_gain_load d_rst_n d_pd] pin_adc
+adecoder [d_gain_code3 d_gain_code2 d_gain_code1 d_gain_code0 d_gain_load d_rst_n d_pd]
++ [d_rs_sel1 d_rs_sel0 d_sh_en2 d_sh_en1 d_sh_en0 d_sleep] decoder
+acontrols [d_rs_sel1 d_rs_sel0 d_sh_en2 d_sh_en1 d_sh_en0 d_sleep]
++ [rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 sleep] control_dac
 
 .model pin_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model decoder d_cosim simulation="ivlng" sim_args=["decoder.vvp"]
@@ -29,7 +29,7 @@ acontrols [d_rs_sel1 d_rs_sel0 d_sh_en2 d_sh_en1 d_sh_en0]
 .model control_dac dac_bridge out_low=0 out_high={vdd} t_rise=100n t_fall=100n
 
 * amplifier model and the ADC sampling capacitors
-ndut vdd 0 inp inn outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_model
+ndut vdd 0 inp inn outp outn vocm rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 sleep dewpa_model
 .model dewpa_model dewpa_va
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -40,10 +40,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save vdd inp inn outp outn rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0
+save vdd inp inn outp outn rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 sleep
 run
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata wave.txt vin vout v(vdd) v(rs_sel1) v(rs_sel0) v(sh_en2) v(sh_en1) v(sh_en0)
+wrdata wave.txt vin vout v(outp) v(outn) v(vdd) v(rs_sel1) v(rs_sel0) v(sh_en2) v(sh_en1) v(sh_en0) v(sleep)
 .endc
 .end

@@ -32,18 +32,22 @@ EDGE = 100e-9
 TOLERANCE_DB = 1.0
 # controls are read this long after an rst_n fall, past the 100 ns bridge edges
 RESET_SAMPLE_DELAY = 2e-6
+# In power-down the outputs fall to vss through R_L. The model leaves them at zero, and
+# 10 mV leaves room for the circuit's leakage into 900 k.
+POWER_DOWN_LIMIT = 10e-3
 
 # event times within a state
 LOAD_RISE = 0.05e-3
 LOAD_FALL = 0.10e-3
 RESET_EDGE = 0.15e-3
+PD_EDGE = 0.15e-3
 PINS_MOVE = 0.20e-3
 
 # ngspice runs on with a warning when d_cosim finds no Verilog ports, so that counts too
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)|mismatched XSPICE/co-simulator|Icarus shim failed|"
                            r"could not|cannot open|can't open", re.IGNORECASE)
 
-PINS = ["gain_code3", "gain_code2", "gain_code1", "gain_code0", "gain_load", "rst_n"]
+PINS = ["gain_code3", "gain_code2", "gain_code1", "gain_code0", "gain_load", "rst_n", "pd"]
 CONTROLS = ["rs_sel1", "rs_sel0", "sh_en2", "sh_en1", "sh_en0"]
 
 
@@ -53,8 +57,13 @@ class State:
     code: int          # on the code pins from the start of the state
     load: str          # low, pulse, high or fall
     reset: str         # high, low, fall or rise
-    expect: int        # code whose gain the amplifier must show
+    expect: int        # code in the latches, whose gain the amplifier must show when running
     moved: int = None  # code put on the pins once gain_load is low again
+    pd: str = "low"    # low, high, rise or fall
+
+    @property
+    def powered_down(self):
+        return self.pd in ("high", "rise")
 
 
 def sequence():
@@ -75,6 +84,16 @@ def sequence():
         State("reset released, gain_load low, code 12 on the pins", 12, "low", "rise", 0),
         State("code 6 loaded after reset, pins move to code 13", 6, "pulse", "high", 6, moved=13),
         State("code 12 loaded, pins move to code 2", 12, "pulse", "high", 10, moved=2),
+        State("code 4 loaded, pd rises, pins move to code 9", 4, "pulse", "high", 4, moved=9, pd="rise"),
+        State("pd falls, code 9 on the pins", 9, "low", "high", 4, pd="fall"),
+        State("code 8 loaded, pd rises", 8, "pulse", "high", 8, pd="rise"),
+        State("rst_n falls during pd", 8, "low", "fall", 0, pd="high"),
+        State("rst_n rises during pd", 8, "low", "rise", 0, pd="high"),
+        State("pd falls after reset, code 8 on the pins", 8, "low", "high", 0, pd="fall"),
+        State("code 3 loaded, pd rises", 3, "pulse", "high", 3, pd="rise"),
+        State("gain_load pulse with code 6 during pd, pins move to code 11", 6, "pulse", "high", 6, moved=11,
+              pd="high"),
+        State("pd falls, code 11 on the pins", 11, "low", "high", 6, pd="fall"),
     ]
     return states
 
@@ -127,6 +146,12 @@ def pin_changes(states):
             put("rst_n", start + RESET_EDGE, 1 if state.reset == "rise" else 0)
         else:
             raise MeasureError(f"state {state.name!r}: unknown rst_n action {state.reset!r}")
+        if state.pd in ("low", "high"):
+            put("pd", start, 1 if state.pd == "high" else 0)
+        elif state.pd in ("rise", "fall"):
+            put("pd", start + PD_EDGE, 1 if state.pd == "rise" else 0)
+        else:
+            raise MeasureError(f"state {state.name!r}: unknown pd action {state.pd!r}")
         if state.moved is not None:
             for pin, bit in zip(PINS[:4], code_bits(state.moved)):
                 put(pin, start + PINS_MOVE, bit)
@@ -219,8 +244,8 @@ def simulate(folder, states):
 
 
 def check(table, states, report):
-    vectors = ["vin", "vout", "v(vdd)"] + [f"v({name})" for name in CONTROLS]
-    time, signal_in, signal_out, supply, *controls = strictly_increasing(
+    vectors = ["vin", "vout", "v(outp)", "v(outn)", "v(vdd)"] + [f"v({name})" for name in CONTROLS]
+    time, signal_in, signal_out, out_p, out_n, supply, *controls = strictly_increasing(
         table.scale, *(table.vector(name) for name in vectors))
 
     def pattern_at(instant):
@@ -233,10 +258,20 @@ def check(table, states, report):
     for index, state in enumerate(states):
         start = index * STATE_LENGTH + WINDOW_START
         stop = (index + 1) * STATE_LENGTH
+        checks += 1
+        if state.powered_down:
+            inside = (time >= start) & (time <= stop)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError(f"state {index}: no samples in its window")
+            level = float(np.max(np.maximum(np.abs(out_p[inside]), np.abs(out_n[inside]))))
+            passed = level <= POWER_DOWN_LIMIT
+            failures += not passed
+            report(f"{'pass' if passed else 'FAIL'}  {index:2d} {state.name}: outputs within "
+                   f"{level * 1e3:.3f} mV of vss, at most {POWER_DOWN_LIMIT * 1e3:g} mV in power-down")
+            continue
         gain = window_gain(time, signal_in, signal_out, FREQUENCY, start, stop)
         error = gain - nominal_db(state.expect)
         passed = abs(error) <= TOLERANCE_DB
-        checks += 1
         failures += not passed
         report(f"{'pass' if passed else 'FAIL'}  {index:2d} {state.name}: {gain:7.3f} dB, "
                f"code {state.expect} is {nominal_db(state.expect):5.1f} dB")

@@ -86,3 +86,82 @@ def test_no_run_folder_is_an_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(logic.MeasureError):
         logic.main([])
+
+
+def test_power_down_sequences_are_there():
+    states = logic.sequence()
+    changes = logic.pin_changes(states)
+    assert len(states) == 36
+    # pd rises in the hold of code 4 and the macro wakes at code 4 with code 9 on the pins
+    held = next(index for index, state in enumerate(states) if state.name.startswith("pd falls, code 9"))
+    assert states[held].expect == 4 and states[held - 1].powered_down
+    # rst_n falls while pd is high, and the macro wakes at code 0
+    reset = next(index for index, state in enumerate(states) if state.name == "rst_n falls during pd")
+    edge = reset * logic.STATE_LENGTH + logic.RESET_EDGE
+    assert level_at(changes["pd"], edge) == 1 and level_at(changes["rst_n"], edge + logic.EDGE) == 0
+    assert states[reset + 2].expect == 0 and not states[reset + 2].powered_down
+    # gain_load pulses while pd is high, and the macro wakes at the pins' code
+    pulse = next(index for index, state in enumerate(states) if state.name.startswith("gain_load pulse with code 6"))
+    rise = pulse * logic.STATE_LENGTH + logic.LOAD_RISE
+    assert level_at(changes["pd"], rise) == 1
+    assert states[pulse + 1].expect == 6 and not states[pulse + 1].powered_down
+
+
+def test_pd_follows_each_state():
+    states = logic.sequence()
+    changes = logic.pin_changes(states)
+    for index, state in enumerate(states):
+        window = index * logic.STATE_LENGTH + logic.WINDOW_START
+        assert level_at(changes["pd"], window) == (1 if state.powered_down else 0), state.name
+
+
+def synthetic_table(out_p_level, out_n_level, gain_db=-5.0):
+    """One running state at code 0 and one in power-down, with the given output levels there."""
+    time = np.linspace(0, 2 * logic.STATE_LENGTH, 6001)
+    signal_in = 0.02 * np.sin(2 * np.pi * logic.FREQUENCY * time)
+    running = time < logic.STATE_LENGTH
+    signal_out = np.where(running, 10 ** (gain_db / 20) * signal_in, 0.0)
+    out_p = np.where(running, 0.9 + signal_out / 2, out_p_level)
+    out_n = np.where(running, 0.9 - signal_out / 2, out_n_level)
+    supply = np.full_like(time, 1.8)
+    controls = [np.full_like(time, 1.8 * level) for level in logic.control_pattern(0)]
+    names = ["vin", "vout", "v(outp)", "v(outn)", "v(vdd)"] + [f"v({name})" for name in logic.CONTROLS]
+    vectors = dict(zip(names, [signal_in, signal_out, out_p, out_n, supply] + controls))
+    return logic.wrdata.Table("synthetic", "time", time, names, vectors)
+
+
+def power_down_states():
+    return [logic.State("code 0", 0, "low", "high", 0),
+            logic.State("pd", 0, "low", "high", 0, pd="high")]
+
+
+def test_outputs_near_vss_in_power_down_pass():
+    lines = []
+    assert logic.check(synthetic_table(5e-3, 1e-3), power_down_states(), lines.append) == (0, 2)
+    assert "5.000 mV" in lines[1]
+
+
+def test_an_output_left_up_in_power_down_fails_either_side():
+    for levels in ((20e-3, 1e-3), (1e-3, 20e-3), (-20e-3, 0.0)):
+        lines = []
+        assert logic.check(synthetic_table(*levels), power_down_states(), lines.append) == (1, 2), levels
+        assert lines[1].startswith("FAIL") and "20.000 mV" in lines[1]
+
+
+def test_wrong_gain_while_running_still_fails():
+    assert logic.check(synthetic_table(0.0, 0.0, gain_db=-2.5), power_down_states(), lambda line: None) == (1, 2)
+
+
+def test_unknown_pd_action_is_an_error():
+    with pytest.raises(logic.MeasureError, match="pd action"):
+        logic.pin_changes([logic.State("bad", 0, "low", "high", 0, pd="pulse")])
+
+
+def test_reset_test_counts_an_unknown_sleep_n(tmp_path, monkeypatch):
+    # sleep_n made to depend on a code pin, which is unknown at first, so the count must rise
+    text = logic.RTL.read_text()
+    assert "assign sleep_n = ~pd;" in text
+    mutant = tmp_path / "dewpa_decoder.sv"
+    mutant.write_text(text.replace("assign sleep_n = ~pd;", "assign sleep_n = ~pd ^ gain_code[0];"))
+    monkeypatch.setattr(logic, "RTL", mutant)
+    assert logic.reset_unknowns(tmp_path) > 0

@@ -62,7 +62,7 @@ build/model/dewpa.osdi: model/dewpa.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# long records on the model at typical, outside CI
+# long records on the model at typical, outside CI: the decks in model/, run by measure/records.py
 records: netlists decoder layout model
 	signoff sim signoff/dewpa.toml model --corner tt -j 1 --out build/records/extract
 	$(PYTHON) -m measure.records --params build/records/extract/spec/model/tt/params.txt --out build/records --doc doc/model_records.rst

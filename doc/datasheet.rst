@@ -236,8 +236,11 @@ model (the ``logic`` bench: every code, holds, resets and codes 11 to 15) and in
 Icarus reset test, and its synthesised netlist goes through the stock OpenROAD flow on
 sky130hd (``flow/``), routed in 50 µm by 50 µm and timed at the slow and fast libraries
 with a 5 % derate. gain_load is timed as a clock of 10 MHz at most, and gain_code and
-rst_n may change from its falling edge on and must settle within 20 ns. The analog
-benches simulate the synthesised netlist of 13 cells, which OpenROAD writes against the
+rst_n may change from its falling edge on and must settle within 20 ns. pd passes to
+sleep and sleep_n without a latch, as an asynchronous level, and must reach them within
+20 ns. The logic bench also raises pd in a held code, with a reset and with a gain_load
+pulse during power-down, and checks the code that the macro wakes at. The analog
+benches simulate the synthesised netlist of 15 cells, which OpenROAD writes against the
 kit's SPICE cells; the buffers that the flow adds are not in it.
 
 Not characterised

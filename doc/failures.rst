@@ -169,3 +169,11 @@ Record runs stopped on a row's limit
    sim`` stopped with exit 1 at 1.6 Vpp, code 0 (-17 dBc), which misses thd_max_gain by
    design of the point. The record points now run through the benches thd_record and
    gain_record, which use the same decks and which no row judges.
+
+The flow stopped on pd's untimed path
+   Once the decoder took pd, ``flow/sta.tcl`` stopped with "constraints leave part of the
+   decoder untimed": ``check_setup`` listed sleep and sleep_n as unconstrained endpoints,
+   because pd had no input delay (``signoff sim signoff/dewpa.toml flow``, before this
+   fix). pd is an asynchronous level, so ``flow/constraint.sdc`` now
+   bounds the path from pd to sleep and sleep_n with a max delay of 20 ns, and times the
+   gain outputs alone against gain_load.

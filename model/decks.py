@@ -28,18 +28,14 @@ def prepare(directory, corner=None, netlist=None, params=None, osdi=None):
     """Link the project, the corner's header, the netlist and the compiled model into the run
     folder under the names that the decks include, and write the model card."""
     link(directory, "project", ROOT)
-    if corner is not None:
-        if not os.path.isfile(corner):
-            raise MeasureError(f"{corner}: no such file")
-        link(directory, "corner.spice", corner)
-    if netlist is not None:
-        if not os.path.isfile(netlist):
-            raise MeasureError(f"{netlist}: no such file")
-        link(directory, "netlist.spice", netlist)
-    if osdi is not None:
-        if not os.path.isfile(osdi):
-            raise MeasureError(f"{osdi}: no compiled model; run make model")
-        link(directory, "dewpa.osdi", osdi)
+    for name, target, missing in (("corner.spice", corner, "no such file"),
+                                  ("netlist.spice", netlist, "no such file"),
+                                  ("dewpa.osdi", osdi, "no compiled model; run make model")):
+        if target is None:
+            continue
+        if not os.path.isfile(target):
+            raise MeasureError(f"{target}: {missing}")
+        link(directory, name, target)
     if params is not None:
         with open(os.path.join(directory, "card.spice"), "w") as handle:
             handle.write(f".model dewpa_model dewpa_va {model_card(params)}\n")

@@ -123,7 +123,13 @@ datasheet`). The datasheet has the rest of the curves.
 by `make model` with OpenVAF into `build/model/dewpa.osdi`). Its gain is the load
 network over R_S, with the follower's gain and resistance, the conductance at S and the
 mirror ratio, and it carries the output poles, the CMFB loop, the input and output
-ranges and the supply current. The `model` bench (`python3 -m measure.model`) takes
+ranges and the supply current. Its last pin, pd (high: power-down), scales the
+transconductance, the CMFB drive and the supply current by a smooth step of the pin
+voltage, so the outputs fall to vss through R_L, and the supply current is then the
+parameter idd_pd. After pd falls the bias comes back with the time constant tau_wake.
+Both are placeholders (10 nA and 20 µs) until the circuit's power-down and wake benches
+give them; the extraction takes idd_pd from a block result `pd_idd` once the block deck
+prints one. The `model` bench (`python3 -m measure.model`) takes
 every parameter from block runs on the extracted core at the corner (the
 transconductance at each coarse setting with the outputs held, the load at each fine
 setting, the follower and the headroom sweeps), runs the model and the transistors at
@@ -135,6 +141,16 @@ spectrum, gain against input common mode) run on the model and are kept in
 `doc/model_records.rst` (`make records`), with transistor points beside them from `make
 records-check`.
 
+The bench's decks are plain ngspice decks in `model/`: `blocks.sp` (the block runs),
+`gain.sp` (the model at every code), `circuit.sp` (the transistors on the gain bench's
+fixture) and the three records (`thd_amplitude.sp`, `spectrum.sp`, `gain_input_cm.sp`),
+with the model's instance and the records' circuit as fragments beside them. The bench
+copies a deck into its run folder and links there what the deck includes: signoff's
+header and netlist (`corner.spice`, `netlist.spice`), the compiled model (`dewpa.osdi`)
+and the project (`project`), and writes the extracted model card (`card.spice`).
+`model/extract.py` computes the parameters from the block results, and `measure/`
+reads the runs' results.
+
 ### The decoder's flow
 
 `python3 flow/run.py` takes the synthesised decoder through the stock OpenROAD flow
@@ -144,37 +160,48 @@ fast (ff, -40 C, 1.95 V) libraries with a hold margin of 0.1 ns. The script then
 the routed database with its extracted parasitics at each library alone, derated by
 5 % early and late (`flow/sta.tcl`). gain_load is timed as the latches' clock at
 10 MHz, and gain_code and rst_n may change from its falling edge on, which makes the
-hold check the tight one. It is the `flow` bench of `signoff/dewpa.toml` and takes
-about 50 s.
+hold check the tight one. pd is an asynchronous level from the chip's power manager, so
+it is not timed against gain_load; the path from pd to sleep and sleep_n is bounded
+at 20 ns instead, and that bound sets the worst setup slack. It is the `flow` bench of
+`signoff/dewpa.toml` and takes about 50 s.
 
 | Item | Value |
 |---|---|
-| die | 50 µm by 50 µm, 20 % of the core filled |
-| cells | 31: 13 from synthesis, 5 input, 5 output, 5 hold and 3 clock buffers (16 taps aside) |
+| die | 50 µm by 50 µm, 22 % of the core filled |
+| cells | 35: 14 from synthesis, 6 input, 7 output, 5 hold and 3 clock buffers (16 taps aside) |
 | route violations | 0 |
 | slack and derate | in the results table above |
 
-The analog testbenches simulate the synthesised netlist of 13 cells, which `make
+The analog testbenches simulate the synthesised netlist of 15 cells, which `make
 decoder` writes with OpenROAD's `write_cdl` against the kit's SPICE cells. The buffers
-that the flow adds are not in it.
+that the flow adds are not in it, and the flow drops synthesis's buffer on sleep for
+its own input and output buffers.
 
 ### The decoder bench
 
 The `logic` bench (`python3 -m measure.logic`) runs the decoder's RTL in Icarus Verilog
 inside ngspice (`d_cosim`) and lets it drive the Verilog-A model of the amplifier through
-bridges with 100 ns edges. The decoder pins come from PWL sources, a 1 kHz sine feeds
-the model through 10 k per side, and each output carries 1 pF. The bench loads all
-sixteen codes, moves the code pins while gain_load is low, follows them while gain_load
-is high, and drops rst_n in the middle of a hold. In every state the gain, fitted over
-one period, must lie within 1 dB of its code's nominal, which keeps it 1.5 dB clear of
-either neighbouring code. The decoder's outputs must also read code 0 2 µs after rst_n
-falls. An Icarus testbench (`tb/dewpa_decoder_reset_tb.sv`) starts with every input
-unknown, and then floating, asserts rst_n and counts the output bits that are X or Z,
-also after rst_n is released with gain_load low and the code pins unknown.
+bridges with 100 ns edges. The decoder pins, pd among them, come from PWL sources, the
+decoder's sleep drives the model's pd, a 1 kHz sine feeds the model through 10 k per
+side, and each output carries 1 pF. The bench loads all sixteen codes, moves the code
+pins while gain_load is low, follows them while gain_load is high, and drops rst_n in
+the middle of a hold. Then it raises pd in a held code, with rst_n falling and with
+gain_load pulsing during power-down, and lets the macro wake. Each running state's
+gain, fitted over one period, must lie within 1 dB of its code's nominal, which keeps
+it 1.5 dB clear of either neighbouring code. The macro must wake at the held code, at
+code 0 after a reset during power-down, and at the pins' code after a gain_load pulse
+during power-down. In power-down both outputs must stay within 10 mV of vss. The
+decoder's outputs must also read code 0 2 µs after rst_n falls. An Icarus testbench
+(`tb/dewpa_decoder_reset_tb.sv`) starts with every input unknown, and then floating,
+asserts rst_n and counts the output bits that are X or Z, also after rst_n is released
+with gain_load low and the code pins unknown. It runs with pd unknown, floating, low and
+high from the start, and drives pd both ways with a code held and during reset. The
+latched outputs count in every sample, and sleep and sleep_n wherever pd is driven.
 
-Its figures are in the results table above. The reset test samples the five output bits
-50 times. The planted fault code_clamp_missing removes the clamp of codes above 10, and
-the bench then reports 6 failed checks (codes 11 to 15 and a reload of code 12).
+Its figures are in the results table above (`signoff sim signoff/dewpa.toml logic`: 38
+checks, 0 failed, 0 unknown bits). The reset test takes 124 samples. The planted fault
+code_clamp_missing removes the clamp of codes above 10, and the bench then reports 6
+failed checks (codes 11 to 15 and a reload of code 12).
 
 The bench needs the compiled model (`build/model/dewpa.osdi`, from `make model`) and
 Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
@@ -191,6 +218,7 @@ Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
 | gain_code3 to gain_code0 | input | gain code 0 to 10 (-5 dB to +20 dB), 11 to 15 read as 10 |
 | gain_load | input | high: the latches follow the code, falling edge: the gain is held |
 | rst_n | input | low: the latches clear to code 0 (-5 dB) |
+| pd | input | high: power-down, the latches keep their code |
 
 ## Using it
 
@@ -235,8 +263,8 @@ row), `signoff/dewpa.toml` (every row of the specification) and
 | `scripts/` | decoder synthesis and its SPICE netlist, the capm.10 check, the wiring figure, the layout plot and the datasheet's table and curves |
 | `flow/` | the decoder's OpenROAD flow: configuration, constraints, timing at the slow and fast libraries, and the script that runs them |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
-| `model/dewpa.va` | Verilog-A model of the amplifier |
-| `measure/` | THD, gain from sine fits, phase margin from double injection, the model's parameter extraction and its records |
+| `model/` | Verilog-A model of the amplifier (`dewpa.va`), its bench's ngspice decks and the extraction of its parameters (`extract.py`) |
+| `measure/` | THD, gain from sine fits, phase margin from double injection, the model bench's and the records' runs and results |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, corner crossings, the model's records |
 | `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (four in circuits, one in the layout, one in the logic) |

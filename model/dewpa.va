@@ -162,7 +162,8 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
         I(m2p, m2n) <+ V(m2p, m2n)*(e2/ron_sh + 1e-12);
 
         // CMFB: amplifier with one pole, steering I2 of both halves. Its drive stops in
-        // power-down, so the state keeps about its running value instead of winding up.
+        // power-down, so the state drifts at the amplifier's pole instead of winding up
+        // against the fallen outputs, and the wake-up is tau_wake's alone.
         I(cmx, vss) <+ V(cmx, vss) - live*1e6*cm_gain*(V(vocm, tap) + cm_offset)/(rl*mirror);
         I(cmx, vss) <+ ddt(V(cmx, vss))/(`M_TWO_PI*cm_pole);
 

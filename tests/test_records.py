@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from measure import records
@@ -46,3 +48,25 @@ def test_gain_points_and_a_cut_log(tmp_path):
     (tmp_path / "gain" / "spec" / "gain_record" / "tt_vcm_in_0.7" / "run.log").write_text("gain_db_0 = -4.97\n")
     with pytest.raises(MeasureError, match="gain_db_10"):
         records.transistor_gain(tmp_path)
+
+
+def foreach_values(deck, variable):
+    with open(os.path.join(records.decks.DECKS, deck)) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["foreach", variable]:
+                return words[2:]
+    raise AssertionError(f"{deck} has no foreach {variable}")
+
+
+def test_record_decks_run_the_points_that_are_read():
+    assert foreach_values("thd_amplitude.sp", "vpp") == [f"{vpp:g}" for vpp in records.AMPLITUDES_VPP]
+    assert foreach_values("thd_amplitude.sp", "code") == [str(code) for code in records.THD_CODES]
+    assert foreach_values("gain_input_cm.sp", "code") == [str(code) for code in records.THD_CODES]
+    assert foreach_values("gain_input_cm.sp", "index") == [str(index) for index in range(len(records.INPUT_CM))]
+
+
+def test_missing_record_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records.decks, "simulate", lambda directory, name: None)
+    with pytest.raises(MeasureError, match="thd_10_0.05.txt"):
+        records.thd_amplitude(str(tmp_path))

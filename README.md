@@ -63,13 +63,13 @@ for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spic
 | model gain against the transistors | at most 0.2 dB | 0.003 dB | 0.004 dB | ff_85c_1v62 | model and extracted core | `model_agreement` |
 | model gain error (own row) | ±0.5 dB | 0.070 dB | 0.141 dB | ff_85c_1v62 | model | `model_gain_error` |
 | decoder bench, failed checks | 0 | 0 | | no corner | RTL (Icarus) and model | `logic_failures` |
-| decoder bench, checks | at least 16 | 28 | | no corner | RTL (Icarus) and model | `logic_checks` |
+| decoder bench, checks | at least 16 | 38 | | no corner | RTL (Icarus) and model | `logic_checks` |
 | unknown outputs after reset | 0 | 0 | | no corner | RTL (Icarus) | `logic_reset_unknowns` |
 | decoder route violations | 0 | 0 | | routed layout | routed decoder | `flow_route_violations` |
-| decoder setup slack, slow library | at least 0 ns | 28.9 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
-| decoder hold slack, slow library | at least 0 ns | 0.848 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
-| decoder setup slack, fast library | at least 0 ns | 29.6 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
-| decoder hold slack, fast library | at least 0 ns | 0.280 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
+| decoder setup slack, slow library | at least 0 ns | 18.5 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
+| decoder hold slack, slow library | at least 0 ns | 0.834 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
+| decoder setup slack, fast library | at least 0 ns | 19.4 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
+| decoder hold slack, fast library | at least 0 ns | 0.276 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
 | timing derate, early and late | at least 5 % | 5 % | | both libraries | routed decoder | `flow_derate` |
 
 Two rows of the project's own hold outside this run. The resistance at S reads device

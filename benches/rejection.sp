@@ -16,10 +16,10 @@ set num_threads=1
 option numdgt=12 reltol=1e-5
 
 * offset from the settled transient
-tran 1u 300u
+tran 1u 100u
 let vod = v(outp) - v(outn)
-meas tran offset_tran avg vod from=250u to=300u
-meas tran drift_tran pp vod from=250u to=300u
+meas tran offset_tran avg vod from=80u to=100u
+meas tran drift_tran pp vod from=80u to=100u
 set offset = $&offset_tran
 set drift = $&drift_tran
 

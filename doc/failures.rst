@@ -169,3 +169,22 @@ Record runs stopped on a row's limit
    sim`` stopped with exit 1 at 1.6 Vpp, code 0 (-17 dBc), which misses thd_max_gain by
    design of the point. The record points now run through the benches thd_record and
    gain_record, which use the same decks and which no row judges.
+
+The operating point of a mismatch sample stopped short of the settled output
+   In the ``rejection`` bench at tt, code 10, mismatch sample 8 (extracted core),
+   ``.op`` gave a differential output of 28.49 mV where the transient that starts from
+   it settled at 28.91 mV within 10 µs. The default reltol of 1e-3 lets Newton stop
+   within about 0.9 mV on the 0.9 V outputs, and the boost and CMFB loops leave that
+   error in the difference. The bench now sets reltol to 1e-5, where ``.op`` and the
+   transient agree within 4 µV, and it stops unless they agree within 0.1 mV.
+
+Output offset within 3 % of its limit at code 10
+   The first 16-sample run of the ``rejection`` bench (tt, extracted core) gave a mean
+   of 4.6 mV and a sigma of 14.7 mV at code 10, so mean plus 3 sigma reads 48.7 mV
+   against the project's ±50 mV. Threshold shifts on a copy of the extracted netlist
+   put 66 % of the variance on the Ib source (Mib, pfet_01v8_lvt W 16 L 8), whose
+   current error reaches the output times R_half. Mib at W 32 L 16 keeps its ratio to
+   the bias reference and halves its sigma. On the schematic, with the same seeds, the
+   row then reads 27.1 mV instead of 39.8 mV, and the gain, supply current and boost
+   margin stay as they were.
+   The change is not made yet, since the core's sheet and layout are under other work.

@@ -81,6 +81,92 @@ and LVS. The corner crossings of passives against transistors were run once outs
 (`doc/corner_crossings.rst`), and every row holds there. Every row of the specification
 is built and met, and `signoff/pending` is empty.
 
+### Offset, rejection and gain changes
+
+Two benches hold rows of the project's own in `signoff/dewpa.toml`, beside the table
+above. The datasheet does not carry them yet. Every figure below is from `signoff sim
+signoff/dewpa.toml BENCH -j 2` with the core extracted and the bias, CMFB and decoder as
+schematics.
+
+The `rejection` bench settles the whole circuit in a 100 µs transient from its operating
+point with gain_load high, and takes the differential output there as the output offset.
+It stops unless `.op` lands within 0.1 mV of that point, since `.ac` linearises about
+`.op`. It then runs `.ac` from the input difference, from vdd and from the input common
+mode. PSRR and CMRR are input referred: the differential gain over the gain from vdd, or
+from the input common mode, to the differential output. The input-referred offset is the
+output offset over the DC gain. Without mismatch the halves are equal, so the offset is
+nanovolts and the rejections read 82 dB to 141 dB at tt. The rows are judged at tt over
+16 fixed-seed mismatch samples at codes 0 and 10 (4.9 s of CPU a run, 32 runs).
+
+| Figure | Limit | Code 0 | Code 10 | Row |
+|---|---|---|---|---|
+| output offset, mean and sigma | | 2.2 mV, 6.5 mV | 4.7 mV, 14.7 mV | |
+| output offset, mean ± 3 sigma | ±50 mV | -17.4 mV to 21.8 mV | -39.3 mV to 48.7 mV | output_offset |
+| input-referred offset, sigma | | 11.5 mV | 1.48 mV | |
+| PSRR at 100 Hz, worst sample | at least 60 dB | 80.9 dB | 97.9 dB | psrr_100hz |
+| PSRR at 10 kHz, worst sample | at least 40 dB | 44.5 dB | 64.2 dB | psrr_10khz |
+| CMRR at 50 Hz, worst sample | at least 70 dB | 89.4 dB | 107.3 dB | cmrr_50hz |
+| CMRR at 10 kHz, worst sample | | 74.6 dB | 88.8 dB | |
+
+No resistor carries DC between the halves, so the output offset is mostly the current
+error of each half times R_half. We checked that with a 1 mV threshold shift on each
+device group of the p half, in a copy of the extracted netlist at tt (outside the
+project), and weighted each shift by the kit's own threshold sigma for the group's gate
+area (5.46 mV·µm for nfet_01v8_lvt, 10.89 mV·µm for pfet_01v8_lvt). The sum over both
+halves predicts 6.7 mV and 15.7 mV of sigma at codes 0 and 10, where the samples give
+6.5 mV and 14.7 mV.
+
+| Device (each half) | Sigma of Vth | Output sigma, code 0 | Output sigma, code 10 |
+|---|---|---|---|
+| Ib source Mib, W 16 L 8 | 0.96 mV | 4.5 mV | 12.8 mV |
+| M7, W 64 L 8 | 0.48 mV | 2.9 mV | 5.2 mV |
+| M3, W 64 L 8 | 0.48 mV | 2.9 mV | 5.1 mV |
+| I2 sink, W 24 L 20 | 0.25 mV | 2.3 mV | 4.1 mV |
+| M1, W 200 L 4 | 0.19 mV | 0.15 mV | 2.7 mV |
+| steering copy, W 8 L 20 | 0.43 mV | 1.4 mV | 2.4 mV |
+| cascodes M3c, M7c, I2 cascode | | 0.11 mV at most | 0.19 mV at most |
+
+The output sigma of each group counts both halves. Mib alone carries two thirds of the
+variance at code 10, and M1 only 3 %, so the offset scales with R_half (281 kΩ against
+500 kΩ) rather than with the gain. Making Mib W 32 L 16 (the same ratio to the bias
+reference, four times the area) brings the row from 39.8 mV to 27.1 mV on the schematic
+with the same seeds, and leaves the gain, supply current and boost margin as they were
+(see `doc/failures.rst`).
+
+The `gain_change` bench runs the whole circuit through the decoder pins, driven by the
+fixture's kit buffers with 100 ns edges, with 20 mV of 1 kHz at the input. The code
+pins go from 10 to 0 with gain_load high at 0.25 ms, gain_load falls at 1.55 ms, the
+pins go back to 10 while the latches hold at 1.75 ms, a 1 µs gain_load pulse loads code
+10 at 2.25 ms, and gain_load rises and falls again at 3.55 ms and 3.65 ms. Every change
+sits at a crest of the signal. `measure/gain_change.py` fits the settled output with
+in-phase and quadrature terms at 1 kHz over one period after each change, so that the
+amplifier's phase lag is not error, and reports the last instant the output lies outside
+1 % of the fitted amplitude, the largest common-mode excursion from its own fit with its
+settling to 1 mV, and the largest residual within 20 µs of each gain_load edge that
+changes no code. It also checks each fitted gain within 1 dB of its nominal, so a load
+that never happens fails the run. The 3.7 ms transient takes 13 s to 16 s of CPU a
+corner.
+
+| Corner | Settling, 10 to 0 | Settling, 0 to 10 | Common-mode step | Common-mode settling | gain_load glitch |
+|---|---|---|---|---|---|
+| tt | 3.57 µs | 4.41 µs | 32.8 mV | 17.7 µs | 0.0095 mV |
+| ss_0c_1v62 | 3.55 µs | 4.85 µs | 25.8 mV | 17.8 µs | 0.0092 mV |
+| ss_85c_1v62 | 3.64 µs | 5.49 µs | 23.1 mV | 19.0 µs | 0.0119 mV |
+| ff_85c_1v62 | 5.10 µs | 4.41 µs | 26.0 mV | 14.5 µs | 0.0243 mV |
+| ff_0c_1v98 | 3.65 µs | 3.84 µs | 43.6 mV | 15.5 µs | 0.0091 mV |
+| limit | 10 µs | 10 µs | 60 mV | | 4 mV |
+
+The rows are gain_change_settling, gain_change_common_mode and gain_load_glitch. The
+glitch figure is not a glitch. The one-sine fit leaves the amplifier's own harmonics in
+the residual, 4 µV to 8 µV in quiet stretches at tt, code 10, which matches the glitch
+figure and its growth at ff_85c_1v62, where the THD is highest. Fitted with five
+harmonics, the residual near the edges is 0.02 µV. A gain_load edge that changes no code
+reaches the core only through the decoder's outputs, and these move by 0.5 µV at most
+(rs_sel0 at the rising edge, the latch's clock feeding through to its output stage) in a
+copy of the deck at tt that saves them. The fixture's supply is ideal, and 100 Ω in
+series with it left the figure unchanged. No switch toggles, so there is no charge
+injection. Nothing in the circuit needs to change for this row.
+
 ### The drawn core
 
 ![Core layout](doc/core_layout.png)
@@ -236,7 +322,7 @@ row), `signoff/dewpa.toml` (every row of the specification) and
 | `flow/` | the decoder's OpenROAD flow: configuration, constraints, timing at the slow and fast libraries, and the script that runs them |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `model/dewpa.va` | Verilog-A model of the amplifier |
-| `measure/` | THD, gain from sine fits, phase margin from double injection, the model's parameter extraction and its records |
+| `measure/` | THD, gain from sine fits, settling and glitches after gain changes, phase margin from double injection, the model's parameter extraction and its records |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, corner crossings, the model's records |
 | `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (four in circuits, one in the layout, one in the logic) |

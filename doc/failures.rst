@@ -188,3 +188,9 @@ Output offset within 3 % of its limit at code 10
    row then reads 27.1 mV instead of 39.8 mV, and the gain, supply current and boost
    margin stay as they were.
    The change is not made yet, since the core's sheet and layout are under other work.
+
+The decoder's timing left sleep and sleep_n unconstrained
+   After pd joined the decoder, ``signoff run signoff/dewpa.toml -j 2 --only spec``
+   (tt) voided every flow row: OpenSTA found sleep and sleep_n as unconstrained
+   endpoints and ``flow/sta.tcl`` stopped with "18 constraints leave part of the
+   decoder untimed". The constraints need a path budget from pd to both outputs.

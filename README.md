@@ -156,6 +156,12 @@ corner.
 | ff_0c_1v98 | 3.65 µs | 3.84 µs | 43.6 mV | 15.5 µs | 0.0091 mV |
 | limit | 10 µs | 10 µs | 60 mV | | 4 mV |
 
+The common-mode step comes mostly from the R_S switch. In two copies of the deck at
+ff_0c_1v98, with the R_S switch gates held at their code 10 levels only the shunt
+switches move and the step is 9.5 mV, and with the shunt gates held it is 37.6 mV. The
+charge of the W 32 switch reaches S through the R_S string, and the CMFB takes 15 µs to
+20 µs to pull the output common mode back within 1 mV.
+
 The rows are gain_change_settling, gain_change_common_mode and gain_load_glitch. The
 glitch figure is not a glitch. The one-sine fit leaves the amplifier's own harmonics in
 the residual, 4 µV to 8 µV in quiet stretches at tt, code 10, which matches the glitch

@@ -1,10 +1,11 @@
 Dewpa start-up from a supply ramp, gain at the reset code
 .include dut.spice
+.include reference.spice
 
-* supply, reference and input common mode ramp together, as on the patch
+* supply, reference and input common mode ramp together, as on the patch; the reference
+* follows the supply
 .param tramp=100u
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-iref vdd ibias pwl(0 0 {tramp} 0.5u)
 vref vocm 0 pwl(0 0 {tramp} 0.9)
 vcmin cmin 0 pwl(0 0 {tramp} 0.9)
 

@@ -19,7 +19,7 @@ namespace eval dewpa {
     variable strap_space 0.4
 
     # ports in the schematic's order, the rest of the channel nets being inner nets
-    variable ports {vdd vss inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0}
+    variable ports {vdd vss inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 sleep_n}
 }
 
 # Transistor rows: both transconductor halves, the shared sink row and the steering branch
@@ -63,6 +63,13 @@ proc dewpa::transistors::via1 {u y} {
     rect metal1 [expr {$u - 0.16}] [expr {$y - 0.16}] [expr {$u + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$u - 0.16}] [expr {$y - 0.16}] [expr {$u + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$u - 0.13}] [expr {$y - 0.13}] [expr {$u + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal2 to metal3, sized as the channel's landings
+proc dewpa::transistors::via2 {u y} {
+    rect metal2 [expr {$u - 0.4}] [expr {$y - 0.4}] [expr {$u + 0.4}] [expr {$y + 0.4}]
+    rect metal3 [expr {$u - 0.3}] [expr {$y - 0.3}] [expr {$u + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$u - 0.25}] [expr {$y - 0.25}] [expr {$u + 0.25}] [expr {$y + 0.25}]
 }
 
 # li to metal 1 on a tap strip
@@ -419,10 +426,39 @@ proc dewpa::transistors::draw {x0 y0} {
         } else {
             pad vbpc 134
         }
+
+        # Power-down pull-up of X, above the band in a tongue of its n-well. Its drain drops
+        # to the X line in metal3, and its gate leaves as a metal3 landing that the channel
+        # takes straight down to the sleep_n track.
+        set pullup_u 44.5
+        set pullup_y 65.5
+        set drop_u [expr {$pullup_u + 1.5}]
+        set gate_u [expr {$pullup_u - 1.5}]
+        rect nwell [expr {$pullup_u - 2.2}] [expr {$band_y + 10.0}] [expr {$pullup_u + 2.2}] [expr {$pullup_y + 1.6}]
+        place Mup$half sky130_fd_pr__pfet_01v8 $pullup_u $pullup_y 0 w 1 l 0.5 nf 1
+
+        # source to the band's top tap
+        rect metal1 [expr {$pullup_u - 1.0}] [expr {$pullup_y - 0.2}] [expr {$pullup_u - 0.28}] [expr {$pullup_y + 0.2}]
+        rect metal1 [expr {$pullup_u - 1.0}] [expr {$band_y + 9.825}] [expr {$pullup_u - 0.7}] [expr {$pullup_y + 0.2}]
+        mcon [expr {$pullup_u - 0.85}] [expr {$band_y + 10.0}]
+
+        # drain down to the X line
+        rect metal1 [expr {$pullup_u + 0.28}] [expr {$pullup_y - 0.2}] [expr {$drop_u + 0.16}] [expr {$pullup_y + 0.2}]
+        via1 $drop_u $pullup_y
+        via2 $drop_u $pullup_y
+        rect metal3 [expr {$drop_u - 0.3}] 30.7 [expr {$drop_u + 0.3}] [expr {$pullup_y + 0.3}]
+        via2 $drop_u 31.0
+
+        # gate up to its landing
+        set gate_y [expr {$pullup_y + 1.0}]
+        rect metal1 [expr {$gate_u - 0.16}] [expr {$pullup_y + 0.705}] [expr {$pullup_u + 0.23}] [expr {$pullup_y + 0.935}]
+        via1 $gate_u $gate_y
+        via2 $gate_u $gate_y
+        lappend terminals [list sleep_n [x $gate_u] [expr {[lindex $origin 1] + $gate_y}] metal3]
     }
     set side 1
 
-    return [dict create width [expr {2 * $centre}] height 63.0 terminals $terminals]
+    return [dict create width [expr {2 * $centre}] height 67.5 terminals $terminals]
 }
 
 # Resistor array with its R_S and shunt switches
@@ -1026,7 +1062,7 @@ proc dewpa::draw {} {
     # top row, drawn once to learn its pads, then placed above the channel
     set channel_y [expr {$row_top + 2.0}]
     set net_count [llength [lsort -unique [concat [lmap t [dict get $array terminals] {lindex $t 0}] \
-        vdd xp xn inp inn vbn vbnc vbp vbpc vcmfb sp sn outp outn degen vss]]]
+        vdd xp xn inp inn vbn vbnc vbp vbpc vcmfb sp sn outp outn degen vss sleep_n]]]
     set channel_top [expr {$channel_y + $net_count * $dewpa::track_pitch}]
     set devices_y [expr {$channel_top + 2.0}]
     # The array's pads sit on even microns and the transistor row's on even microns from
@@ -1034,8 +1070,8 @@ proc dewpa::draw {} {
     set devices_x [expr {$margin + 1.0}]
     set devices [devices $devices_x $devices_y]
     foreach terminal [dict get $devices terminals] {
-        lassign $terminal net x y
-        lappend landings [list $net $x $y metal2]
+        lassign $terminal net x y layer
+        lappend landings [list $net $x $y [expr {$layer eq "" ? "metal2" : $layer}]]
     }
 
     set channel [channel $landings $channel_y]

@@ -12,11 +12,13 @@ C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=vbn}
 C {devices/opin.sym} -400 -480 0 0 {name=p5 lab=vbnc}
 C {devices/opin.sym} -400 -450 0 0 {name=p6 lab=vbp}
 C {devices/opin.sym} -400 -420 0 0 {name=p7 lab=vbpc}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=sleep}
+C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=sleep_n}
 T {reference: ibias enters at the top of a wide-swing cell} 0 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_m1.sym} 0 -500 0 0 {name=Rlink W=0.5 L=2 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l8 lab=ibias}
-C {devices/lab_pin.sym} 0 -470 0 1 {name=l9 lab=vbnc}
-T {Rlink: pin strap, the reference current enters at vbnc} 40 -540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l9 lab=ibias_on}
+T {Rlink: pin strap, the reference current enters at vbnc through Msw} 40 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rn1 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l10 lab=vbnc}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l11 lab=rn_1}
@@ -125,3 +127,37 @@ C {devices/capa.sym} 1800 620 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 1800 590 0 1 {name=l76 lab=pref_mid}
 C {devices/lab_pin.sym} 1800 650 0 1 {name=l77 lab=vdd}
 T {wire estimate} 1770 680 0 0 0.2 0.2 {}
+T {power-down} 2200 -650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=Msw W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -530 0 1 {name=l78 lab=ibias_on}
+C {devices/lab_pin.sym} 2280 -500 0 0 {name=l79 lab=sleep_n}
+C {devices/lab_pin.sym} 2320 -470 0 1 {name=l80 lab=vbnc}
+C {devices/lab_pin.sym} 2320 -500 0 1 {name=l81 lab=vss}
+T {Msw: W 4 L 4, standard threshold. It stands off the whole supply alone in power-down,
+so long L keeps drain-induced leakage down. Running, it passes 0.5 uA with a few mV
+across it at Vgs near 0.9 V (ss, 0 C, 1.62 V)} 2390 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=Mdn W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -330 0 1 {name=l82 lab=vbn}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l83 lab=sleep}
+C {devices/lab_pin.sym} 2320 -270 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 2320 -300 0 1 {name=l85 lab=vss}
+T {Mdn: W 1 L 1, standard threshold, discharges vbn in microseconds; its leakage
+running is picoamperes against 0.5 uA} 2390 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=Mdnc W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l86 lab=vbnc}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l87 lab=sleep}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l89 lab=vss}
+T {Mdnc: as Mdn, on vbnc} 2390 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=Mup W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 70 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l91 lab=sleep_n}
+C {devices/lab_pin.sym} 2320 130 0 1 {name=l92 lab=vbp}
+C {devices/lab_pin.sym} 2320 100 0 1 {name=l93 lab=vdd}
+T {Mup: W 1 L 1, standard threshold, lifts vbp to vdd; picoamperes running} 2390 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=Mupc W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 270 0 1 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l95 lab=sleep_n}
+C {devices/lab_pin.sym} 2320 330 0 1 {name=l96 lab=vbpc}
+C {devices/lab_pin.sym} 2320 300 0 1 {name=l97 lab=vdd}
+T {Mupc: as Mup, on vbpc} 2390 260 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ C {devices/ipin.sym} -400 -610 0 0 {name=p4 lab=vcm}
 C {devices/opin.sym} -400 -580 0 0 {name=p5 lab=vcmfb}
 C {devices/ipin.sym} -400 -550 0 0 {name=p6 lab=vbn}
 C {devices/ipin.sym} -400 -520 0 0 {name=p7 lab=vbnc}
+C {devices/ipin.sym} -400 -490 0 0 {name=p8 lab=sleep}
+C {devices/ipin.sym} -400 -460 0 0 {name=p9 lab=sleep_n}
 T {first stage: degenerated NMOS pair, vcm on the diode side} 0 -750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=Mla W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -570 0 1 {name=l8 lab=diode}
@@ -222,3 +224,25 @@ C {devices/capa.sym} 2100 800 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 2100 770 0 1 {name=l146 lab=sink_mid}
 C {devices/lab_pin.sym} 2100 830 0 1 {name=l147 lab=vss}
 T {wire estimate} 2070 860 0 0 0.2 0.2 {}
+T {power-down} 3400 -750 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -600 0 0 {name=Mdo W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -630 0 1 {name=l148 lab=vcmfb}
+C {devices/lab_pin.sym} 3480 -600 0 0 {name=l149 lab=sleep}
+C {devices/lab_pin.sym} 3520 -570 0 1 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 3520 -600 0 1 {name=l151 lab=vss}
+T {Mdo: W 1 L 1, standard threshold, holds vcmfb at vss so the steering branch is off.
+Running, its leakage is picoamperes beside the 0.45 uA of the output stage} 3590 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -400 0 0 {name=Mufirst W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -430 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 3480 -400 0 0 {name=l153 lab=sleep_n}
+C {devices/lab_pin.sym} 3520 -370 0 1 {name=l154 lab=first}
+C {devices/lab_pin.sym} 3520 -400 0 1 {name=l155 lab=vdd}
+T {Mufirst: W 1 L 1, standard threshold, turns Mo off at its gate (DR-25). Without it Mib
+pulls first onto the tail with vcm at 0 V and Mo sinks about 10 uA into Mdo.
+Running, its leakage into first is picoamperes against 0.13 uA} 3590 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=Mudiode W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -230 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 3480 -200 0 0 {name=l157 lab=sleep_n}
+C {devices/lab_pin.sym} 3520 -170 0 1 {name=l158 lab=diode}
+C {devices/lab_pin.sym} 3520 -200 0 1 {name=l159 lab=vdd}
+T {Mudiode: as Mufirst, on diode, so the loads Mla and Mlb are off too} 3590 -240 0 0 0.2 0.2 {}

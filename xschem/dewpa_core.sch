@@ -21,6 +21,7 @@ C {devices/ipin.sym} -900 -960 0 0 {name=p14 lab=rs_sel0}
 C {devices/ipin.sym} -900 -930 0 0 {name=p15 lab=sh_en2}
 C {devices/ipin.sym} -900 -900 0 0 {name=p16 lab=sh_en1}
 C {devices/ipin.sym} -900 -870 0 0 {name=p17 lab=sh_en0}
+C {devices/ipin.sym} -900 -840 0 0 {name=p18 lab=sleep_n}
 T {Dewpa core} -900 -1500 0 0 0.4 0.4 {}
 T {positive half} 0 -1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=Mibp W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -346,3 +347,18 @@ C {devices/lab_pin.sym} 6420 -870 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 6420 -900 0 1 {name=l171 lab=vss}
 T {W 8 L 20, vbn density at 0.5 uA, drives
 Mstp and Mstn} 6470 -940 0 0 0.2 0.2 {}
+T {power-down: each X pulled to vdd, so M3, M7 and their cascodes are off} 7200 -1350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7300 -1200 0 0 {name=Mupp W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7320 -1230 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 7280 -1200 0 0 {name=l209 lab=sleep_n}
+C {devices/lab_pin.sym} 7320 -1170 0 1 {name=l210 lab=xp}
+C {devices/lab_pin.sym} 7320 -1200 0 1 {name=l211 lab=vdd}
+T {W 1 L 0.5, standard threshold: only Cx and leakage to lift in power-down.
+Running, it leaks picoamperes into X against Ib of 1 uA and adds
+about 1 fF beside Cx} 7370 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7300 -900 0 0 {name=Mupn W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7320 -930 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 7280 -900 0 0 {name=l213 lab=sleep_n}
+C {devices/lab_pin.sym} 7320 -870 0 1 {name=l214 lab=xn}
+C {devices/lab_pin.sym} 7320 -900 0 1 {name=l215 lab=vdd}
+T {matches Mupp} 7370 -940 0 0 0.2 0.2 {}

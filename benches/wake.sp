@@ -1,0 +1,18 @@
+Dewpa wake-up from power-down with a DC differential input
+.include dut.spice
+.include reference.spice
+.include static_code.spice
+
+vsupply vdd 0 {vdd}
+vref vocm 0 0.9
+vcmin cmin 0 0.9
+
+* input for 0.1 V differential output at the code's nominal gain
+vd vd 0 dc {0.1*exp(-(2.5*code - 5)*0.1151293)}
+
+* in power-down from the operating point on, released at 50 us
+vpd pd_in 0 pwl(0 {vdd} 50u {vdd} 50.1u 0)
+
+.tran 0.2u 450u 0 0.5u
+.include wake_settling.spice
+.end

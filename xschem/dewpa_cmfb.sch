@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1420 -130 0 1 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 1420 -160 0 1 {name=l111 lab=vss}
 T {Mos: W 7.2 L 20, 0.45 uA at the vbn density; the output holds the input within 1 mV down to 0.04 V} 1490 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 -600 0 0 {name=Rz1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2300 -630 0 1 {name=l112 lab=first}
+C {devices/lab_pin.sym} 2300 -630 0 1 {name=l112 lab=rz_top}
 C {devices/lab_pin.sym} 2300 -570 0 1 {name=l113 lab=rz_1}
 C {devices/lab_pin.sym} 2280 -600 0 0 {name=l114 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2460 -600 0 0 {name=Rz2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
@@ -246,3 +246,18 @@ C {devices/lab_pin.sym} 3480 -200 0 0 {name=l157 lab=sleep_n}
 C {devices/lab_pin.sym} 3520 -170 0 1 {name=l158 lab=diode}
 C {devices/lab_pin.sym} 3520 -200 0 1 {name=l159 lab=vdd}
 T {Mudiode: as Mufirst, on diode, so the loads Mla and Mlb are off too} 3590 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=Mrz W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -30 0 1 {name=l160 lab=first}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l161 lab=sleep}
+C {devices/lab_pin.sym} 3520 30 0 1 {name=l162 lab=rz_top}
+C {devices/lab_pin.sym} 3520 0 0 1 {name=l163 lab=vdd}
+T {Mrz: W 2 L 0.15, opens Rz's far end in power-down. Running, it adds a few k
+beside Rz's 0.42 M, with its gate at vss and first near vdd - 0.75 V} 3590 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=Mzh W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 170 0 1 {name=l164 lab=zero}
+C {devices/lab_pin.sym} 3480 200 0 0 {name=l165 lab=sleep}
+C {devices/lab_pin.sym} 3520 230 0 1 {name=l166 lab=vcmfb}
+C {devices/lab_pin.sym} 3520 200 0 1 {name=l167 lab=vss}
+T {Mzh: W 1 L 1, holds the zero node with vcmfb in power-down, so Cc keeps
+near 0 V against about 0.1 V running instead of the whole supply, and
+the tail need not slew it on wake-up (DR-26)} 3590 160 0 0 0.2 0.2 {}

@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 3480 -400 0 0 {name=l153 lab=sleep_n}
 C {devices/lab_pin.sym} 3520 -370 0 1 {name=l154 lab=first}
 C {devices/lab_pin.sym} 3520 -400 0 1 {name=l155 lab=vdd}
 T {Mufirst: W 1 L 1, standard threshold, turns Mo off at its gate (DR-25). Without it Mib
-pulls first down with vcm at 0 V and Mo drives about 3 uA into Mdo at tt.
+pulls first down with vcm at 0 V, Mo turns on into Mdo, and power-down draws 3.1 uA at tt.
 Running, its leakage into first is picoamperes against 0.13 uA} 3590 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=Mudiode W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -230 0 1 {name=l156 lab=vdd}

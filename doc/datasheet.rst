@@ -83,6 +83,9 @@ Ports
    * - rst_n
      - input
      - low: the latches clear to code 0 (-5 dB) at once
+   * - pd
+     - input
+     - high: power-down, the gain code is kept
 
 .. list-table:: Gain codes
    :header-rows: 1
@@ -254,7 +257,7 @@ Layout
 .. image:: core_layout.png
 
 The core (transconductor, mirrors, Cx and every resistor array with its switches) is
-one Magic cell of 273.6 µm by 194.8 µm (53,325 µm²), drawn by ``layout/dewpa_core.tcl``
+one Magic cell of 273.6 µm by 200.7 µm (54,939 µm²), drawn by ``layout/dewpa_core.tcl``
 with the kit's device generators. ``signoff run signoff/core.toml`` finds no DRC error
 in the kit's KLayout deck or Magic's full rules and an LVS match against the
 schematic. Every port is labelled on metal at the cell's edge. Bias, CMFB and decoder

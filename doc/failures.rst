@@ -169,3 +169,16 @@ Record runs stopped on a row's limit
    sim`` stopped with exit 1 at 1.6 Vpp, code 0 (-17 dBc), which misses thd_max_gain by
    design of the point. The record points now run through the benches thd_record and
    gain_record, which use the same decks and which no row judges.
+
+Wake-up slowed by the charge on Cc
+   With first pulled to vdd and vcmfb to vss in power-down, Cc held the whole supply,
+   and the CMFB tail had to slew it back before the loop settled. The output common
+   mode took 69.6 µs to come within 5 mV of vocm at ss_85c_1v62 (``signoff sim
+   signoff/dewpa.toml wake --corner ss_85c_1v62 --at code=0,10``), against a goal of
+   50 µs. Mrz now opens Rz at first and Mzh joins the zero node to vcmfb in power-down,
+   so Cc holds about 0 V, near its running voltage. The same run gives 44.5 µs.
+
+wrdata read a name and a bracket as a function call
+   In the wake deck, ``wrdata wake.txt ... vdiff (v(outp) + v(outn))/2`` stopped ngspice
+   with "no function as vdiff with that arity". The common mode is now a vector of its
+   own (``out_cm``) before it is written.

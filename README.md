@@ -42,7 +42,7 @@ every transistor-level figure "met on the schematic", although the netlist it si
 for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`).
 
 | Figure | Specification | Typical | Worst | Where | Source | Row |
-|---|---|---|---|---|---|---|
+| --- | --- | --- | --- | --- | --- | --- |
 | gain error, worst code at 1 kHz | ±0.5 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | extracted core | `gain_error` |
 | gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.139 dB | tt, 16 samples | extracted core | `gain_error_mismatch` |
 | smallest step | at least 2.2 dB | 2.46 dB | 2.45 dB | ff_85c_1v62 | extracted core | `step_min` |
@@ -95,7 +95,7 @@ pad by a metal 3 strap. The figures below are from `signoff run signoff/core.tom
 
 | Item | Value |
 |---|---|
-| size | 273.6 µm by 194.8 µm, 53,325 µm² |
+| size | 273.6 µm by 200.7 µm, 54,939 µm² |
 | DRC, kit KLayout deck and Magic's full rules | 0 errors |
 | capm.10, own KLayout check (`scripts/check_capm.py`) | 0 markers |
 | LVS against `xschem/dewpa_core.sch` | match |
@@ -116,6 +116,45 @@ datasheet`). The datasheet has the rest of the curves.
 ![Gain of every code](doc/gain_response.png)
 
 ![Walk through the codes](doc/walk.png)
+
+### Power-down
+
+pd enters the decoder, which drives sleep and sleep_n through kit cells without a
+latch, so the amplifier stops at once and the gain latches keep their code. Every switch
+sits on a bias or gate node, never in the signal path.
+
+| Cell | Switches (gate) | In power-down |
+|---|---|---|
+| dewpa_bias | Msw in series with ibias (sleep_n), nfet_01v8 W 4 L 4 | the reference current stops |
+| dewpa_bias | pull-downs on vbn and vbnc (sleep), pull-ups on vbp and vbpc (sleep_n) | every bias device is off |
+| dewpa_core | one PMOS from each X to vdd (sleep_n), drawn above the PMOS band | M3, M7 and their cascodes are off, the outputs fall to vss through R_L |
+| dewpa_cmfb | pull-down on vcmfb (sleep), pull-ups on first and diode (sleep_n) | the steering branch and Mo are off |
+| dewpa_cmfb | Mrz opens Rz at first (sleep), Mzh joins the zero node to vcmfb (sleep) | Cc holds about 0 V instead of the whole supply |
+
+The last pair shortens the wake-up. Without it Cc charges to the supply in power-down,
+and the CMFB tail must slew it back before the loop settles. At ss_85c_1v62 that took
+69.6 µs; with Cc held it takes 44.5 µs.
+
+Every bench that ramps the supply or raises pd feeds ibias from a kit PMOS mirror on
+vdd (`benches/reference.spice`) whose input branch draws through its own 0 V source.
+The power-down current is what vdd gives the macro, less that input branch and the
+testbench's pin buffers, with the decoder's leakage included. vocm stays at 0.9 V.
+
+| Figure | Row | Limit | tt | Worst | Where |
+| --- | --- | --- | --- | --- | --- |
+| supply current, pd high for 1 ms | `power_down_current`, `power_down_current_corners` | 50 nA at tt, 1 µA at every corner | 0.76 nA | 52.2 nA | ff_85c_1v62 |
+| wake-up from pd falling, codes 0 and 10 | `wake_time` | 100 µs (goal 50 µs) | 34.1 µs | 44.5 µs | ss_85c_1v62, code 0 |
+| wake-up after a supply ramp with pd held high, code 10 | `wake_time_after_ramp` | 100 µs | 33.0 µs | 39.4 µs | ss_85c_1v62 |
+
+Wake-up ends when the differential output is within 1 % of its final value and the
+output common mode within 5 mV of vocm. The figures come from `signoff sim
+signoff/dewpa.toml BENCH --corner C -j 2 --samples 0` (benches power_down, wake and
+wake_ramp) at the five corners, with the core extracted and the bias, CMFB and decoder
+as schematics. They are not in the datasheet's table yet, which comes from a whole run.
+Each wake run keeps its waveform in `wake.txt` (time from pd falling, pd, differential
+output, output common mode, vdd) for a datasheet curve. The planted fault
+cmfb_first_pullup_missing leaves first's pull-up out (DR-25), and power-down then draws
+3.1 µA at tt.
 
 ### Behavioural model
 
@@ -191,6 +230,7 @@ Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
 | gain_code3 to gain_code0 | input | gain code 0 to 10 (-5 dB to +20 dB), 11 to 15 read as 10 |
 | gain_load | input | high: the latches follow the code, falling edge: the gain is held |
 | rst_n | input | low: the latches clear to code 0 (-5 dB) |
+| pd | input | high: power-down; the gain code is kept |
 
 ## Using it
 
@@ -239,4 +279,4 @@ row), `signoff/dewpa.toml` (every row of the specification) and
 | `measure/` | THD, gain from sine fits, phase margin from double injection, the model's parameter extraction and its records |
 | `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, corner crossings, the model's records |
-| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (four in circuits, one in the layout, one in the logic) |
+| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (five in circuits, one in the layout, one in the logic) |

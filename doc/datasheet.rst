@@ -121,6 +121,44 @@ lower it again; the gain then holds until the next load or until rst_n falls. Co
 change the resistor switches only, and no DC current flows in R_S or the shunts, so a
 gain change does not move the output common mode.
 
+Power-down
+----------
+
+While pd is high, the bias, the CMFB and both X nodes of the core are switched off and
+the outputs fall to vss. pd reaches the switches through the decoder without a latch, so
+power-down acts at once and the gain code is kept. ibias may stay connected, because a
+switch in series with the pin opens. Keep vocm at 0.9 V. After pd falls, the amplifier
+is back within 1 % of its gain and 5 mV of its output common mode in the wake-up time
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typ (tt)
+     - Max
+     - Limit
+     - Unit
+   * - Supply current, pd high
+     - 0.76
+     - 52.2 (ff_85c_1v62)
+     - 50 at tt, 1000 at every corner
+     - nA
+   * - Wake-up time, codes 0 and 10
+     - 34.1
+     - 44.5 (ss_85c_1v62)
+     - 100
+     - µs
+   * - Wake-up time after a supply ramp with pd high
+     - 33.0
+     - 39.4 (ss_85c_1v62)
+     - 100
+     - µs
+
+These figures come from ``signoff sim signoff/dewpa.toml`` runs of the power_down,
+wake and wake_ramp benches at the five corners, with the core extracted and the bias,
+CMFB and decoder as schematics, not from the whole run of the table below.
+
 Operating conditions
 --------------------
 

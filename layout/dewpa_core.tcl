@@ -3,7 +3,8 @@
 # The resistor array with its switches and the two Cx capacitors form the bottom row, the
 # transistor rows the top row. Every net that leaves a group has a metal2 pad on the
 # group's edge facing the channel between the rows. The channel gives each such net one
-# metal4 track, and each pad reaches its track through a metal3 strap.
+# metal4 track, and each pad reaches its track through a metal3 strap. sleep_n alone leaves
+# the transistor rows at their top edge, by a metal3 strap straight down through them.
 
 namespace eval dewpa {
     variable gds build/layout/dewpa_core.gds

@@ -158,6 +158,10 @@ below.
 These figures come from ``signoff sim signoff/dewpa.toml`` runs of the power_down,
 wake and wake_ramp benches at the five corners, with the core extracted and the bias,
 CMFB and decoder as schematics, not from the whole run of the table below.
+The curve below is the wake bench at tt and code 10, drawn by ``scripts/datasheet.py``.
+The output common mode overshoots to about 1.0 V and settles to vocm with the CMFB loop.
+
+.. image:: wake.png
 
 Operating conditions
 --------------------

@@ -296,6 +296,19 @@ def plot_startup(spec, output):
     finish(figure, axes, "Start-up from a 100 µs supply ramp, reset code, extracted core, tt", output)
 
 
+def plot_wake(spec, output):
+    table = wrdata.read(os.path.join(run_folder(spec, "wake", "tt_code_10.0"), "wake.txt"))
+    time = table.vector("from_release")*1e6
+    shown = (time >= -10) & (time <= 100)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for name, label in (("v(pd)", "pd"), ("out_cm", "output common mode"), ("out_diff", "differential output")):
+        axes.plot(time[shown], table.vector(name)[shown], linewidth=1, label=label)
+    axes.set_xlabel("time from pd falling (µs)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=6, loc="center right")
+    finish(figure, axes, "Wake-up with 10 mV differential input, code 10, extracted core, tt", output)
+
+
 def plot_wave(spec, bench, title, output, zoom=None):
     table = wrdata.read(os.path.join(run_folder(spec, bench, "tt"), "wave.txt"))
     time = table.scale*1e3
@@ -338,6 +351,7 @@ def main(arguments=None):
         plot_noise(spec, os.path.join(arguments.out, "noise_density.png"))
         plot_thd(arguments.records, values, os.path.join(arguments.out, "thd_amplitude.png"))
         plot_startup(spec, os.path.join(arguments.out, "startup.png"))
+        plot_wake(spec, os.path.join(arguments.out, "wake.png"))
         # gain_load pulses at 3.04 ms (code 10) and 6.04 ms (code 5)
         plot_wave(spec, "steps", "Reset, then codes 10 and 5 loaded with a signal present, extracted core, tt",
                   os.path.join(arguments.out, "gain_change.png"), zoom=(5.9, 6.3))

@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 2280 -500 0 0 {name=l79 lab=sleep_n}
 C {devices/lab_pin.sym} 2320 -470 0 1 {name=l80 lab=vbnc}
 C {devices/lab_pin.sym} 2320 -500 0 1 {name=l81 lab=vss}
 T {Msw: W 4 L 4, standard threshold. It stands off the whole supply alone in power-down,
-so long L keeps drain-induced leakage down. Running, it passes 0.5 uA with a few mV
-across it at Vgs near 0.9 V (ss, 0 C, 1.62 V)} 2390 -540 0 0 0.2 0.2 {}
+so long L keeps drain-induced leakage down. Running, it passes 0.5 uA with 10 mV
+across it at Vgs of 0.91 V (ss, 0 C, 1.62 V)} 2390 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=Mdn W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -330 0 1 {name=l82 lab=vbn}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l83 lab=sleep}

@@ -251,13 +251,16 @@ C {devices/lab_pin.sym} 3520 -30 0 1 {name=l160 lab=first}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l161 lab=sleep}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l162 lab=rz_top}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l163 lab=vdd}
-T {Mrz: W 2 L 0.15, opens Rz's far end in power-down. Running, it adds a few k
-beside Rz's 0.42 M, with its gate at vss and first near vdd - 0.75 V} 3590 -40 0 0 0.2 0.2 {}
+T {Mrz: W 2 L 0.15, opens Rz's far end in power-down. Running, its gate is at vss and first
+sits 0.45 V to 0.75 V below vdd, so it adds 3 k (ff_85c_1v62) to 0.23 M (ss_0c_1v62) to
+Rz's 0.42 M. The CMFB margin stays above 76 degrees. In power-down it stands off the supply
+and leaks 45 nA at ff_85c_1v62, the largest term there. L 0.5 cut that to a few nA but
+gave 19 M at ss_0c_1v62, where first sits below its threshold} 3590 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=Mzh W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l164 lab=zero}
 C {devices/lab_pin.sym} 3480 200 0 0 {name=l165 lab=sleep}
 C {devices/lab_pin.sym} 3520 230 0 1 {name=l166 lab=vcmfb}
 C {devices/lab_pin.sym} 3520 200 0 1 {name=l167 lab=vss}
 T {Mzh: W 1 L 1, holds the zero node with vcmfb in power-down, so Cc keeps
-near 0 V against about 0.1 V running instead of the whole supply, and
-the tail need not slew it on wake-up (DR-26)} 3590 160 0 0 0.2 0.2 {}
+0 V, within 0.25 V of its running voltage, instead of the whole supply,
+and the tail need not slew it on wake-up (DR-26)} 3590 160 0 0 0.2 0.2 {}

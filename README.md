@@ -139,6 +139,8 @@ Every bench that ramps the supply or raises pd feeds ibias from a kit PMOS mirro
 vdd (`benches/reference.spice`) whose input branch draws through its own 0 V source.
 The power-down current is what vdd gives the macro, less that input branch and the
 testbench's pin buffers, with the decoder's leakage included. vocm stays at 0.9 V.
+At ff_85c_1v62 the largest term is the leakage of Rz's switch (45 nA of 52 nA, from an
+operating point of the power_down deck), which stands off the whole supply.
 
 | Figure | Row | Limit | tt | Worst | Where |
 | --- | --- | --- | --- | --- | --- |

@@ -184,8 +184,9 @@ wrdata read a name and a bracket as a function call
    own (``out_cm``) before it is written.
 
 Rz's switch leaked in power-down or starved running
-   Mrz stands off the whole supply in power-down. As pfet_01v8_lvt W 4 L 0.35 it let
-   606 nA through at ff_85c_1v62, and as pfet_01v8 W 6 L 0.5 it gave 19 MΩ running at
+   Mrz stands off the whole supply in power-down. As pfet_01v8_lvt W 4 L 0.35 it took
+   the power-down current to 606 nA at ff_85c_1v62, and as pfet_01v8 W 6 L 0.5 it gave
+   19 MΩ running at
    ss_0c_1v62, where first sits only 0.88 V above vss (``signoff sim
    signoff/dewpa.toml power_down`` at each corner, with an operating point of the same
    deck). It is now pfet_01v8 W 2 L 0.15: 3 kΩ to 0.23 MΩ in series with Rz running, and

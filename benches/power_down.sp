@@ -16,13 +16,14 @@ set num_threads=1
 tran 1u 1.3m
 meas tran idd_run avg i(vsupply) from=30u to=50u
 meas tran irefin_run avg i(vrefin) from=30u to=50u
+meas tran ilogic_run avg i(vlogic) from=30u to=50u
 meas tran idd avg i(vsupply) from=1.1m to=1.3m
 meas tran ilogic avg i(vlogic) from=1.1m to=1.3m
 meas tran irefin avg i(vrefin) from=1.1m to=1.3m
 
 * the pin buffers and the reference's input branch belong to the testbench
 let idd_pd_na = -(idd + ilogic + irefin)*1e9
-let running_ua = -(idd_run + irefin_run)*1e6
+let running_ua = -(idd_run + ilogic_run + irefin_run)*1e6
 let logic_na = ilogic*1e9
 print idd_pd_na running_ua logic_na
 .endc

@@ -83,6 +83,9 @@ Ports
    * - rst_n
      - input
      - low: the latches clear to code 0 (-5 dB) at once
+   * - pd
+     - input
+     - high: power-down, the gain code is kept
 
 .. list-table:: Gain codes
    :header-rows: 1
@@ -117,6 +120,48 @@ pins. To change the gain while the pins are shared, set gain_code, raise gain_lo
 lower it again; the gain then holds until the next load or until rst_n falls. Codes
 change the resistor switches only, and no DC current flows in R_S or the shunts, so a
 gain change does not move the output common mode.
+
+Power-down
+----------
+
+While pd is high, the bias, the CMFB and both X nodes of the core are switched off and
+the outputs fall to vss. pd reaches the switches through the decoder without a latch, so
+power-down acts at once and the gain code is kept. ibias may stay connected, because a
+switch in series with the pin opens. Keep vocm at 0.9 V. After pd falls, the amplifier
+is back within 1 % of its gain and 5 mV of its output common mode in the wake-up time
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typ (tt)
+     - Max
+     - Limit
+     - Unit
+   * - Supply current, pd high
+     - 0.76
+     - 52.2 (ff_85c_1v62)
+     - 50 at tt, 1000 at every corner
+     - nA
+   * - Wake-up time, codes 0 and 10
+     - 34.1
+     - 44.5 (ss_85c_1v62)
+     - 100
+     - µs
+   * - Wake-up time after a supply ramp with pd high
+     - 33.0
+     - 39.4 (ss_85c_1v62)
+     - 100
+     - µs
+
+These figures come from ``signoff sim signoff/dewpa.toml`` runs of the power_down,
+wake and wake_ramp benches at the five corners, with the core extracted and the bias,
+CMFB and decoder as schematics, not from the whole run of the table below.
+The curve below is the wake bench at tt and code 10, drawn by ``scripts/datasheet.py``.
+The output common mode overshoots to about 1.0 V and settles to vocm with the CMFB loop.
+
+.. image:: wake.png
 
 Operating conditions
 --------------------
@@ -257,7 +302,7 @@ Layout
 .. image:: core_layout.png
 
 The core (transconductor, mirrors, Cx and every resistor array with its switches) is
-one Magic cell of 273.6 µm by 194.8 µm (53,325 µm²), drawn by ``layout/dewpa_core.tcl``
+one Magic cell of 273.6 µm by 200.7 µm (54,939 µm²), drawn by ``layout/dewpa_core.tcl``
 with the kit's device generators. ``signoff run signoff/core.toml`` finds no DRC error
 in the kit's KLayout deck or Magic's full rules and an LVS match against the
 schematic. Every port is labelled on metal at the cell's edge. Bias, CMFB and decoder

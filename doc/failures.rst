@@ -196,3 +196,25 @@ Output offset within 3 % of its limit at code 10
    row then reads 27.1 mV instead of 39.8 mV, and the gain, supply current and boost
    margin stay as they were.
    The change is not made yet, since the core's sheet and layout are under other work.
+
+Wake-up slowed by the charge on Cc
+   With first pulled to vdd and vcmfb to vss in power-down, Cc held the whole supply,
+   and the CMFB tail had to slew it back before the loop settled. The output common
+   mode took 69.6 µs to come within 5 mV of vocm at ss_85c_1v62 (``signoff sim
+   signoff/dewpa.toml wake --corner ss_85c_1v62 --at code=0,10``), against a goal of
+   50 µs. Mrz now opens Rz at first and Mzh joins the zero node to vcmfb in power-down,
+   so Cc holds about 0 V, near its running voltage. The same run gives 44.5 µs.
+
+wrdata read a name and a bracket as a function call
+   In the wake deck, ``wrdata wake.txt ... vdiff (v(outp) + v(outn))/2`` stopped ngspice
+   with "no function as vdiff with that arity". The common mode is now a vector of its
+   own (``out_cm``) before it is written.
+
+Rz's switch leaked in power-down or starved running
+   Mrz stands off the whole supply in power-down. As pfet_01v8_lvt W 4 L 0.35 it took
+   the power-down current to 606 nA at ff_85c_1v62, and as pfet_01v8 W 6 L 0.5 it gave
+   19 MΩ running at
+   ss_0c_1v62, where first sits only 0.88 V above vss (``signoff sim
+   signoff/dewpa.toml power_down`` at each corner, with an operating point of the same
+   deck). It is now pfet_01v8 W 2 L 0.15: 3 kΩ to 0.23 MΩ in series with Rz running, and
+   45 nA of the 52 nA that power-down draws at ff_85c_1v62.

@@ -11,9 +11,9 @@ vd vd 0 dc 0 ac 0
 esrcp inp cmin vd 0 0.5
 esrcn inn cmin vd 0 -0.5
 
-xbias vdd 0 ibias vbn vbnc vbp vbpc_bias dewpa_bias
-xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc dewpa_cmfb
-xcore vddcore 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 dewpa_core
+xbias vdd 0 ibias vbn vbnc vbp vbpc_bias 0 vdd dewpa_bias
+xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc 0 vdd dewpa_cmfb
+xcore vddcore 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 vddcore dewpa_core
 vcore vdd vddcore 0
 
 * loop closed

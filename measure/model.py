@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from model import decks
-from model.extract import BLOCK_NAMES, OPTIONAL_NAMES, extract
+from model.extract import BLOCK_NAMES, extract
 
 from .wrdata import MeasureError
 
@@ -20,16 +20,15 @@ NOMINAL_DB = [-5 + 2.5*code for code in range(11)]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(path, names, optional=()):
-    """The named 'name = number' lines of a file; every name must be there, once, and finite.
-    Names in optional may be left out."""
+def read_figures(path, names):
+    """The named 'name = number' lines of a file; every name must be there, once, and finite."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     values = {}
     with open(path) as handle:
         for line in handle:
             match = FIGURE.match(line)
-            if not match or (match.group(1) not in names and match.group(1) not in optional):
+            if not match or match.group(1) not in names:
                 continue
             name, text = match.groups()
             try:
@@ -87,7 +86,7 @@ def common_curve(directory):
 
 
 def extract_from_runs(directory):
-    block = read_figures(os.path.join(directory, "blocks.log"), BLOCK_NAMES, OPTIONAL_NAMES)
+    block = read_figures(os.path.join(directory, "blocks.log"), BLOCK_NAMES)
     return extract(block, sweep_curve(directory), headroom_curve(directory), *common_curve(directory))
 
 

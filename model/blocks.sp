@@ -11,10 +11,14 @@ vd vd 0 dc 0 ac 0
 esrcp inp cmin vd 0 0.5
 esrcn inn cmin vd 0 -0.5
 
-xbias vdd 0 ibias vbn vbnc vbp vbpc_bias 0 vdd dewpa_bias
-xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc 0 vdd dewpa_cmfb
-xcore vddcore 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 vddcore dewpa_core
+xbias vdd 0 ibias vbn vbnc vbp vbpc_bias sleep sleep_n dewpa_bias
+xcmfb vdd 0 vocm vcm vcmfb_ota vbn vbnc sleep sleep_n dewpa_cmfb
+xcore vddcore 0 inp inn outp outn vcm vcmfb vbn vbnc vbp vbpc rs_sel1 rs_sel0 sh_en2 sh_en1 sh_en0 sleep_n dewpa_core
 vcore vdd vddcore 0
+
+* running until the last run
+vsleep sleep 0 0
+vsleepn sleep_n 0 {vdd}
 
 * loop closed
 rcmfb vcmfb_ota vcmfb 1
@@ -249,5 +253,18 @@ alter vholdn acmag = 1
 ac lin 1 1k 1k
 let load_cm_on_re = -real(i(vholdp))
 print load_cm_on_re
+
+* power-down, without the decoder, the loop closed and the outputs free. The reference
+* current goes too, as its mirror stops once the bias's series switch opens.
+alter rholdp = 1e12
+alter rholdn = 1e12
+alter rholdcm = 1e12
+alter rcmfb = 1
+alter vsleep dc = $supply
+alter vsleepn dc = 0
+alter iref dc = 0
+op
+let pd_idd = -i(vsupply)
+print pd_idd
 .endc
 .end

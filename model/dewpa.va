@@ -73,12 +73,11 @@ module dewpa_va(vdd, vss, inp, inn, outp, outn, vocm, rs_sel1, rs_sel0, sh_en2, 
     // switch threshold width
     parameter real vsw = 0.03 from (0:inf);
 
-    // power-down: supply current, and the time constant of the bias and CMFB recovery.
-    // Both are placeholders until the power_down and wake benches measure them: 10 nA
-    // against the 50 nA allowed at tt, and 20 us, which settles to 1 % in about 90 us
-    // as the architecture estimates.
-    parameter real idd_pd = 10e-9 from [0:inf);
-    parameter real tau_wake = 20e-6 from (0:inf);
+    // power-down: supply current, which the model bench takes from a block run of the
+    // cells in power-down (the decoder's leakage aside), and the time constant of the
+    // bias and CMFB recovery, nominal from the wake bench at tt (34 us to 1 %, so 7.4 us)
+    parameter real idd_pd = 0.5e-9 from [0:inf);
+    parameter real tau_wake = 7.4e-6 from (0:inf);
 
     real half, s0, s1, e0, e1, e2, gfol, fin_p, fin_n, fs_p, fs_n;
     real i3, isp, isn, ip, in, uip, uin, fo_p, fo_n, gsat, vs0, run, live;

@@ -9,6 +9,7 @@ from measure.wrdata import MeasureError
 # block results that the extraction reads, all in SI units
 BLOCK_NAMES = [
     "vdd", "vocm", "op_outp", "op_outn", "op_vcm", "op_vcmfb", "op_idd", "op_inp", "op_sp", "op_xp",
+    "pd_idd",
     "cm_h_lo_re", "cm_h_lo_im", "cm_h_hi_re", "cm_h_hi_im", "cm_f_lo", "cm_f_hi",
     "inj_vs_re", "inj_vs_im", "inj_i_re", "inj_i_im",
     "cmin_vs_re", "cmin_i_re",
@@ -24,14 +25,9 @@ BLOCK_NAMES = [
 SINK_FIT = (1e-3, 0.1)
 FOLLOWER_FIT = (0.02, 0.98)
 
-# Block results that a run may give. Until the block deck runs the cells in power-down,
-# the model keeps its own placeholder for idd_pd.
-OPTIONAL_NAMES = ["pd_idd"]
-
 
 def extract(block, sweep, headroom, common, stepped):
-    """Model parameters from the block results (a dict of BLOCK_NAMES, and of OPTIONAL_NAMES where
-    the runs gave them), the transconductor's DC
+    """Model parameters from the block results (a dict of BLOCK_NAMES), the transconductor's DC
     sweep (columns vid, i_outp, i_outn), the output headroom sweep (columns v_out, i_on, i_off)
     and the input common-mode sweeps, at rest (columns v_cm, v_sp, v_sn, i_outp, i_outn) and
     above the operating point with cm_step across the inputs (columns v_cm, i_outp, i_outn)."""
@@ -174,11 +170,10 @@ def extract(block, sweep, headroom, common, stepped):
     params.update(input_range(block, params, i3, held_i3, common, stepped))
 
     # supply current in power-down
-    if "pd_idd" in block:
-        if not 0 < block["pd_idd"] < block["op_idd"]:
-            raise MeasureError(f"supply current in power-down {block['pd_idd']:.4g} A is not between zero "
-                               f"and the running {block['op_idd']:.4g} A")
-        params["idd_pd"] = block["pd_idd"]
+    if not 0 < block["pd_idd"] < block["op_idd"]:
+        raise MeasureError(f"supply current in power-down {block['pd_idd']:.4g} A is not between zero "
+                           f"and the running {block['op_idd']:.4g} A")
+    params["idd_pd"] = block["pd_idd"]
     return params
 
 

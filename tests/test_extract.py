@@ -35,7 +35,8 @@ def synthetic():
     block = {"vdd": VDD, "vocm": VOCM, "op_outp": out, "op_outn": out,
              "op_vcm": VOCM + p["cm_offset"] - steer*p["rl"]*p["mirror"]/p["cm_gain"],
              "op_vcmfb": 1.1, "op_idd": 2*p["ib"] + p["irest"] + 2*i3 + 2*i7,
-             "op_inp": 0.9, "op_sp": p["afol"]*0.9 - p["vgs1"], "op_xp": VDD - p["vsg3"]}
+             "op_inp": 0.9, "op_sp": p["afol"]*0.9 - p["vgs1"], "op_xp": VDD - p["vsg3"],
+             "pd_idd": 21e-9}
 
     low = p["cm_gain"]/(1 + p["cm_gain"])
     high = 1/(1 + 1j*5e3/(p["cm_gain"]*p["cm_pole"]))
@@ -159,10 +160,8 @@ def test_missing_block_result_fails():
         extraction.extract(block, sweep, headroom, common, stepped)
 
 
-def test_power_down_current_is_taken_when_given():
+def test_power_down_current_is_taken():
     block, sweep, headroom, common, stepped = synthetic()
-    assert "idd_pd" not in extraction.extract(block, sweep, headroom, common, stepped)
-    block["pd_idd"] = 21e-9
     assert extraction.extract(block, sweep, headroom, common, stepped)["idd_pd"] == pytest.approx(21e-9)
 
 

@@ -45,13 +45,11 @@ def test_command_exits_non_zero_without_the_model(tmp_path):
 
 
 
-def test_optional_figure_may_be_left_out_but_not_garbled(tmp_path):
+def test_garbled_block_figure_fails(tmp_path):
     path = tmp_path / "blocks.log"
-    path.write_text("vdd = 1.8\n")
-    assert model.read_figures(path, ["vdd"], ["pd_idd"]) == {"vdd": 1.8}
     path.write_text("vdd = 1.8\npd_idd = nan\n")
     with pytest.raises(MeasureError, match="pd_idd"):
-        model.read_figures(path, ["vdd"], ["pd_idd"])
+        model.read_figures(path, ["vdd", "pd_idd"])
 
 
 def test_missing_header_is_an_error(tmp_path):

@@ -259,10 +259,10 @@ mirror ratio, and it carries the output poles, the CMFB loop, the input and outp
 ranges and the supply current. Its last pin, pd (high: power-down), scales the
 transconductance, the CMFB drive and the supply current by a smooth step of the pin
 voltage, so the outputs fall to vss through R_L, and the supply current is then the
-parameter idd_pd. After pd falls the bias comes back with the time constant tau_wake.
-Both are placeholders (10 nA and 20 µs) until the circuit's power-down and wake benches
-give them; the extraction takes idd_pd from a block result `pd_idd` once the block deck
-prints one. The `model` bench (`python3 -m measure.model`) takes
+parameter idd_pd, which the model bench takes from a block run of the bias, CMFB and
+core in power-down (0.49 nA at tt, the decoder's leakage aside). After pd falls the
+bias comes back with the time constant tau_wake, a nominal 7.4 µs from the wake bench
+at tt (34 µs to 1 %), which is not extracted at each corner. The `model` bench (`python3 -m measure.model`) takes
 every parameter from block runs on the extracted core at the corner (the
 transconductance at each coarse setting with the outputs held, the load at each fine
 setting, the follower and the headroom sweeps), runs the model and the transistors at

@@ -128,40 +128,41 @@ While pd is high, the bias, the CMFB and both X nodes of the core are switched o
 the outputs fall to vss. pd reaches the switches through the decoder without a latch, so
 power-down acts at once and the gain code is kept. ibias may stay connected, because a
 switch in series with the pin opens. Keep vocm at 0.9 V. After pd falls, the amplifier
-is back within 1 % of its gain and 5 mV of its output common mode in the wake-up time
-below.
+is back within 1 % of its output and 5 mV of its output common mode within the wake-up
+time.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Typ (tt)
-     - Max
-     - Limit
-     - Unit
-   * - Supply current, pd high
-     - 0.76
-     - 52.2 (ff_85c_1v62)
-     - 50 at tt, 1000 at every corner
-     - nA
-   * - Wake-up time, codes 0 and 10
-     - 34.1
-     - 44.5 (ss_85c_1v62)
-     - 100
-     - µs
-   * - Wake-up time after a supply ramp with pd high
-     - 33.0
-     - 39.4 (ss_85c_1v62)
-     - 100
-     - µs
-
-These figures come from ``signoff sim signoff/dewpa.toml`` runs of the power_down,
-wake and wake_ramp benches at the five corners, with the core extracted and the bias,
-CMFB and decoder as schematics, not from the whole run of the table below.
+Its figures are in the table "Power-down, offset, rejection and gain changes" under
+Electrical characteristics. The power_down bench holds pd high for 1 ms and takes the
+current that vdd gives the macro, the decoder's leakage included and the reference's
+own input branch left out. At fast and hot most of it is the leakage of Mrz, the switch
+that opens Rz in the CMFB. The wake benches release pd with a DC input at
+codes 0 and 10, once after a steady supply and once after a supply ramp with pd held
+high. In power-down Cc of the CMFB is held near its running voltage (Mrz opens Rz's far
+end and Mzh ties the zero node to vcmfb), so the CMFB needs no slewing at wake-up.
 The curve below is the wake bench at tt and code 10, drawn by ``scripts/datasheet.py``.
 The output common mode overshoots to about 1.0 V and settles to vocm with the CMFB loop.
 
 .. image:: wake.png
+
+Offset, rejection and gain changes
+----------------------------------
+
+No resistor carries DC between the halves, so the output offset is the current error of
+each half times R_half, and it is largest at code 10. Most of it comes from the Ib
+source of each half, whose current error M3 and M7 take up. PSRR and CMRR are input
+referred (the differential gain over the gain from vdd, or from the input common mode,
+to the differential output) and come from mismatch alone. The rejection bench settles
+the circuit in a transient with gain_load high before its ``.ac`` runs, and stops
+unless ``.op`` agrees with the settled transient within 0.1 mV.
+
+A code change moves only switch gates. The differential output settles to 1 % of its
+new sine within a few microseconds (the gain_change bench fits the settled output with
+in-phase and quadrature terms at 1 kHz, so the phase lag at 1 kHz is not counted). The
+output common mode steps by some tens of millivolts, mostly the channel charge of the
+W 32 R_S switch, and the CMFB pulls it back within 1 mV in 15 µs to 20 µs. A gain_load
+edge that loads the same code changes no switch. The residual it leaves is microvolts,
+and it is the amplifier's own harmonic distortion left by the one-sine fit rather than a
+glitch. The latch's clock moves a decoder output by 0.5 µV at most.
 
 Operating conditions
 --------------------
@@ -291,8 +292,9 @@ kit's SPICE cells; the buffers that the flow adds are not in it.
 Not characterised
 -----------------
 
-The specification sets no limit on offset, PSRR, CMRR or slew rate, and none of them
-has been simulated. Noise is from ``.noise`` at the operating point; ngspice's devices
+Slew rate has not been simulated. Offset, PSRR and CMRR are simulated at tt alone, over
+16 mismatch samples (a nominal run has equal halves and reads nanovolts of offset).
+Noise is from ``.noise`` at the operating point; ngspice's devices
 are silent in a transient. The bias, CMFB and decoder are not drawn yet, so their
 wiring is estimated.
 

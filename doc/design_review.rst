@@ -5,8 +5,9 @@ The plan was read against the specification before any circuit was drawn, and ea
 fault was worked through as a concrete case at its worst corner. The layout plan was
 read the same way later (DR-8 to DR-12), and the cases that drawing the core and
 running the corner crossings raised follow them (DR-13 to DR-15). The model, the
-decoder's bench and its flow brought DR-16 to DR-24. The table keeps the
-result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
+decoder's bench and its flow brought DR-16 to DR-24. The plan for power-down and the
+whole macro was read last (DR-25 to DR-31). DR-27, DR-28, DR-29 and DR-31 concern the
+macro, which is not drawn yet, so they stay open. The table keeps the result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
 The last column names the run or row that now covers the case.
 
 .. list-table::
@@ -259,3 +260,57 @@ The last column names the run or row that now covers the case.
        cause.
      - ``tests/test_model.py`` (known answers of the input-range parameters),
        ``doc/model_records.rst`` (model and transistors side by side).
+   * - DR-25
+     - In power-down vbn and vbnc stop the CMFB's tail, Mos and Moc but not Mo. With
+       the outputs at vss and vocm at 0.9 V, Mib pulls first down onto the tail, so Mo
+       conducts some 10 µA into the pull-down on vcmfb, about what the macro draws
+       running.
+     - serious
+     - PMOS switches on sleep_n pull first and diode to vdd, so Mo is off at its gate.
+       vcmfb keeps its NMOS pull-down.
+     - Rows power_down_current (tt) and power_down_current_corners (every corner), ``power_down`` bench, with vocm at 0.9 V, and the planted fault
+       cmfb_first_pullup_missing.
+   * - DR-26
+     - With first at vdd and vcmfb at vss, Cc holds about 1.7 V in power-down against
+       about 0.1 V running, so the tail must slew it before the loop is linear. The plan
+       estimated 85 µs to 90 µs of wake-up at ss_85c_1v62 against 100 µs.
+     - minor
+     - In power-down Mrz opens Rz at first and Mzh joins the zero node to vcmfb, so Cc
+       holds about 0 V, near its running voltage, and needs no slewing. The wake-up at
+       ss_85c_1v62 fell from 69.6 µs to 44.5 µs (``wake`` bench, extracted core).
+     - Rows wake_time (codes 0 and 10) and wake_time_after_ramp at every corner.
+   * - DR-27
+     - All 17 core ports leave on its left edge, so a centred core leaves about 36 µm a
+       side, too little for the CMFB's Cc array or the decoder.
+     - minor
+     - Open: the macro is not drawn yet. The floorplan puts the core against the top and
+       right rings with the CMFB and bias in a left column.
+     - Not covered yet (the macro's DRC, LVS, area and output wiring).
+   * - DR-28
+     - The CMFB's schematic holds one 48 µm Cc while its layout will need four 24 µm
+       plates, and capm.10 is checked on the core alone.
+     - minor
+     - Open: the CMFB is not drawn yet. Four units in the schematic and the capm.10
+       check on the CMFB's and the macro's GDS come with it.
+     - Not covered yet (LVS of the CMFB and the macro, capm.10 in CI).
+   * - DR-29
+     - A configuration that leaves the core unlisted reaches it only if the benches
+       include its netlist, or its benches fail for the bench's sake.
+     - minor
+     - Open: bias.toml and cmfb.toml come with the drawn bias and CMFB.
+     - Not covered yet (the rows of bias.toml and cmfb.toml).
+   * - DR-30
+     - With a series switch in the ibias path, an ideal current source drives the pin
+       above vdd while the switch is starved early in a supply ramp, and has nowhere to
+       go in power-down.
+     - minor
+     - Every bench that ramps the supply or raises pd feeds ibias from a kit PMOS mirror,
+       with its input branch metered apart (``benches/reference.spice``).
+     - Rows startup_common_mode, startup_gain, power_down_current, power_down_current_corners, wake_time and wake_time_after_ramp.
+   * - DR-31
+     - The stock flow places the decoder's pins where it likes and puts its power pins
+       on metal 5, and no general router joins them to the macro.
+     - minor
+     - Open: the macro is not drawn yet. The flow's pin constraints will fix the pins
+       on the edge facing the core.
+     - Not covered yet (the macro's LVS, and the flow bench's rows unchanged).

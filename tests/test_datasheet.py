@@ -41,6 +41,19 @@ def test_spread_and_typical():
     assert supply[2:5] == ["", "8.80", ""]
 
 
+def test_two_sided_limit_has_no_typical(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "output_offset,tt code=10 sample 2,-12.5,mV,schematic\n"
+                    "output_offset,tt code=0 sample 1,7.25,mV,schematic\n")
+    values = datasheet.read_values(str(path))
+    limits = {"output_offset": {"min": -50, "max": 50}}
+    header, offset = table_rows(datasheet.characteristics_table(
+        values, limits, [("offset", "output_offset", "mV", "x")], "t"))
+    assert offset[2:5] == ["-12.5", "", "7.25"]
+    assert offset[6] == "2 mismatch samples at tt"
+
+
 def test_garbled_value_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ngain_error,tt,n/a,dB,schematic\n")

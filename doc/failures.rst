@@ -195,7 +195,22 @@ Output offset within 3 % of its limit at code 10
    the bias reference and halves its sigma. On the schematic, with the same seeds, the
    row then reads 27.1 mV instead of 39.8 mV, and the gain, supply current and boost
    margin stay as they were.
-   The change is not made yet, since the core's sheet and layout are under other work.
+   Mib of each half is now two strings of two W 16 L 8 units in series, as W 32 L 16.
+   The layout script draws them like its other PMOS units, and they keep the width bin
+   of the old device. With the core extracted and 16 samples at tt (``signoff sim
+   signoff/dewpa.toml rejection --corner tt -j 4``), code 10 gives a mean of 0.4 mV and
+   a sigma of 11.5 mV, so the row reads 35.0 mV, and code 0 gives -0.5 mV and 6.1 mV.
+   The worst samples of the same run give 81.7 dB of PSRR at 100 Hz, 42.6 dB at 10 kHz
+   (44.5 dB in the first run, limit 40 dB) and 86.0 dB of CMRR at 50 Hz, all at code 0.
+   The same bench with ``--seed 2 --at code=0`` gives 46.6 dB at 10 kHz, so the lower
+   figure is the spread of the draws.
+   The current into X falls by 0.7 % at tt and 0.4 % at ss_0c_1v62 against the single
+   device, from an operating point of the supply bench's deck on each extracted core.
+   With ``--samples 0`` the gain error reads 0.058 dB at tt and 0.067 dB at ss_0c_1v62
+   (0.067 dB and 0.075 dB with the single device), the supply current 8.77 µA at tt
+   (8.80 µA), the boost margin 69.0° at ff_0c_1v98 (68.9°) and the wake-up 41.2 µs at
+   ss_85c_1v62 (44.5 µs), each from ``signoff sim`` of its bench on both extracted cores.
+   The core is 56 µm wider (329.6 µm).
 
 Wake-up slowed by the charge on Cc
    With first pulled to vdd and vcmfb to vss in power-down, Cc held the whole supply,

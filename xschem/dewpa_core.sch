@@ -24,12 +24,30 @@ C {devices/ipin.sym} -900 -870 0 0 {name=p17 lab=sh_en0}
 C {devices/ipin.sym} -900 -840 0 0 {name=p18 lab=sleep_n}
 T {Dewpa core} -900 -1500 0 0 0.4 0.4 {}
 T {positive half} 0 -1350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1200 0 0 {name=Mibp W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -1170 0 1 {name=l1 lab=xp}
-C {devices/lab_pin.sym} -20 -1200 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 20 -1230 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vdd}
-T {Ib 1 uA at the vbp density (W 16 L 8)} 70 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1250 0 0 {name=Mibp_1 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1220 0 1 {name=l216 lab=ibp1}
+C {devices/lab_pin.sym} -20 -1250 0 0 {name=l217 lab=vbp}
+C {devices/lab_pin.sym} 20 -1280 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 20 -1250 0 1 {name=l219 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1150 0 0 {name=Mibp_2 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -1120 0 1 {name=l220 lab=xp}
+C {devices/lab_pin.sym} -20 -1150 0 0 {name=l221 lab=vbp}
+C {devices/lab_pin.sym} 20 -1180 0 1 {name=l222 lab=ibp1}
+C {devices/lab_pin.sym} 20 -1150 0 1 {name=l223 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -1250 0 0 {name=Mibp_3 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 170 -1220 0 1 {name=l224 lab=ibp2}
+C {devices/lab_pin.sym} 130 -1250 0 0 {name=l225 lab=vbp}
+C {devices/lab_pin.sym} 170 -1280 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 170 -1250 0 1 {name=l227 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -1150 0 0 {name=Mibp_4 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 170 -1120 0 1 {name=l228 lab=xp}
+C {devices/lab_pin.sym} 130 -1150 0 0 {name=l229 lab=vbp}
+C {devices/lab_pin.sym} 170 -1180 0 1 {name=l230 lab=ibp2}
+C {devices/lab_pin.sym} 170 -1150 0 1 {name=l231 lab=vdd}
+T {Ib 1 uA at the vbp density: two strings of two W 16 L 8 units, as W 32 L 16.
+Four times the area of one unit halves Ib's threshold sigma, the largest term
+of the output offset (its current error times R_half). W 16 units stay in
+the width bin of one unit, so Ib still copies Mpb (W 8 L 8) 2:1.} 270 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=Cxp1 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -1230 0 1 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 600 -1170 0 1 {name=l6 lab=vdd}
@@ -112,12 +130,27 @@ C {devices/lab_pin.sym} 720 100 0 1 {name=l42 lab=vss}
 T {W 8 L 20 at 0.5 uA, 1:1 copy of the
 steering current} 770 60 0 0 0.2 0.2 {}
 T {negative half} 2200 -1350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -1200 0 0 {name=Mibn W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -1170 0 1 {name=l43 lab=xn}
-C {devices/lab_pin.sym} 2180 -1200 0 0 {name=l44 lab=vbp}
-C {devices/lab_pin.sym} 2220 -1230 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 2220 -1200 0 1 {name=l46 lab=vdd}
-T {Ib 1 uA at the vbp density (W 16 L 8)} 2270 -1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -1250 0 0 {name=Mibn_1 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1220 0 1 {name=l232 lab=ibn1}
+C {devices/lab_pin.sym} 2180 -1250 0 0 {name=l233 lab=vbp}
+C {devices/lab_pin.sym} 2220 -1280 0 1 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 2220 -1250 0 1 {name=l235 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -1150 0 0 {name=Mibn_2 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -1120 0 1 {name=l236 lab=xn}
+C {devices/lab_pin.sym} 2180 -1150 0 0 {name=l237 lab=vbp}
+C {devices/lab_pin.sym} 2220 -1180 0 1 {name=l238 lab=ibn1}
+C {devices/lab_pin.sym} 2220 -1150 0 1 {name=l239 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -1250 0 0 {name=Mibn_3 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2370 -1220 0 1 {name=l240 lab=ibn2}
+C {devices/lab_pin.sym} 2330 -1250 0 0 {name=l241 lab=vbp}
+C {devices/lab_pin.sym} 2370 -1280 0 1 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 2370 -1250 0 1 {name=l243 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2350 -1150 0 0 {name=Mibn_4 W=16 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2370 -1120 0 1 {name=l244 lab=xn}
+C {devices/lab_pin.sym} 2330 -1150 0 0 {name=l245 lab=vbp}
+C {devices/lab_pin.sym} 2370 -1180 0 1 {name=l246 lab=ibn2}
+C {devices/lab_pin.sym} 2370 -1150 0 1 {name=l247 lab=vdd}
+T {Ib: as Mibp_1 to Mibp_4} 2470 -1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -1200 0 0 {name=Cxn1 W=19.5 L=19.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -1230 0 1 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 2800 -1170 0 1 {name=l48 lab=vdd}

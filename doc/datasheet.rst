@@ -302,7 +302,7 @@ Layout
 .. image:: core_layout.png
 
 The core (transconductor, mirrors, Cx and every resistor array with its switches) is
-one Magic cell of 329.6 µm by 200.8 µm (66,184 µm²), drawn by ``layout/dewpa_core.tcl``
+one Magic cell of 273.6 µm by 214.3 µm (58,632 µm²), drawn by ``layout/dewpa_core.tcl``
 with the kit's device generators. ``signoff run signoff/core.toml`` finds no DRC error
 in the kit's KLayout deck or Magic's full rules and an LVS match against the
 schematic. Every port is labelled on metal at the cell's edge. Bias, CMFB and decoder

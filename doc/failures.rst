@@ -196,8 +196,8 @@ Output offset within 3 % of its limit at code 10
    row then reads 27.1 mV instead of 39.8 mV, and the gain, supply current and boost
    margin stay as they were.
    Mib of each half is now two strings of two W 16 L 8 units in series, as W 32 L 16.
-   The layout script draws them like its other PMOS units, and they keep the width bin
-   of the old device. With the core extracted and 16 samples at tt (``signoff sim
+   They keep the width bin of the old device. With the core extracted (the units then
+   drawn in the PMOS band) and 16 samples at tt (``signoff sim
    signoff/dewpa.toml rejection --corner tt -j 4``), code 10 gives a mean of 0.4 mV and
    a sigma of 11.5 mV, so the row reads 35.0 mV, and code 0 gives -0.5 mV and 6.1 mV.
    The worst samples of the same run give 81.7 dB of PSRR at 100 Hz, 42.6 dB at 10 kHz
@@ -210,7 +210,13 @@ Output offset within 3 % of its limit at code 10
    (0.067 dB and 0.075 dB with the single device), the supply current 8.77 µA at tt
    (8.80 µA), the boost margin 69.0° at ff_0c_1v98 (68.9°) and the wake-up 41.2 µs at
    ss_85c_1v62 (44.5 µs), each from ``signoff sim`` of its bench on both extracted cores.
-   The core is 56 µm wider (329.6 µm).
+   In the band the units made the core 56 µm wider (329.6 µm), beyond the plan's
+   300 µm. They now sit in a row of their own above the band, with a dummy at each end
+   and the band's top tap shared, so the core is back to 273.6 µm wide and 13.5 µm
+   higher (214.3 µm). The same rejection run on that extraction gives 0.9 mV and
+   10.6 mV at code 10, so the row reads 32.8 mV, and 0.5 mV and 5.2 mV at code 0, with
+   46.7 dB of PSRR at 10 kHz in the worst sample. The boost margin reads 69.0° at
+   ff_0c_1v98 and the bandwidth 119.7 kHz at ss_85c_1v62 (``--samples 0``).
 
 Wake-up slowed by the charge on Cc
    With first pulled to vdd and vcmfb to vss in power-down, Cc held the whole supply,

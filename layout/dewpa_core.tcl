@@ -137,7 +137,7 @@ proc dewpa::transistors::place {name device u y upright args} {
 
 proc dewpa::transistors::draw {x0 y0} {
     variable origin [list $x0 $y0]
-    variable centre 164.0
+    variable centre 136.0
     variable side 1
     variable terminals {}
     set nfet sky130_fd_pr__nfet_01v8_lvt
@@ -207,6 +207,7 @@ proc dewpa::transistors::draw {x0 y0} {
 
     # Steering mirror with dummies, Mvi below the PMOS band
     set band_y 50.0
+    set source_y 70.0
     set mirror_y [expr {$band_y + 4.0}]
     foreach name {dummy_mirror_left Mpd Mpm dummy_mirror_right} u {-14.5 -4.5 4.5 14.5} {
         place $name $pfet $u $mirror_y 0 w 8 l 8 nf 1
@@ -253,12 +254,12 @@ proc dewpa::transistors::draw {x0 y0} {
     pad vcmfb 56
 
     # PMOS band: one n-well across both halves, taps above and below
-    rect nwell -157.2 [expr {$band_y - 10.6}] 157.2 [expr {$band_y + 10.6}]
-    tap nsd -156.9 [expr {$band_y - 10.25}] 156.9 [expr {$band_y - 9.75}]
-    tap nsd -156.9 [expr {$band_y + 9.75}] 156.9 [expr {$band_y + 10.25}]
-    rect metal2 -160.2 [expr {$band_y + 5.3}] 160.2 [expr {$band_y + 5.7}]
-    rect metal2 -156.16 61.2 162.2 61.6
-    rect metal2 -162.2 62.0 24.66 62.4
+    rect nwell -129.2 [expr {$band_y - 10.6}] 129.2 [expr {$band_y + 10.6}]
+    tap nsd -128.9 [expr {$band_y - 10.25}] 128.9 [expr {$band_y - 9.75}]
+    tap nsd -128.9 [expr {$band_y + 9.75}] 128.9 [expr {$band_y + 10.25}]
+    rect metal2 -132.2 [expr {$band_y + 5.3}] 132.2 [expr {$band_y + 5.7}]
+    rect metal2 -128.16 61.2 134.2 61.6
+    rect metal2 -134.2 62.0 90.66 62.4
 
     # Cascode bias of I2, shared by both halves
     rect metal2 -60.2 2.4 60.2 2.8
@@ -310,8 +311,8 @@ proc dewpa::transistors::draw {x0 y0} {
         set ring [expr {$input_u + 23.6}]
         mcon $ring $input_y
         via1 $ring $input_y
-        rect metal2 [expr {$ring - 0.16}] [expr {$input_y - 0.2}] 160.16 [expr {$input_y + 0.2}]
-        via1 160 $input_y
+        rect metal2 [expr {$ring - 0.16}] [expr {$input_y - 0.2}] 132.16 [expr {$input_y + 0.2}]
+        via1 132 $input_y
 
         # I2 cascode W 64 L 4. L 4 doubles gm ro and keeps the resistance at S above its limit
         # with the passives low at ss and 0 C. The four W 16 fingers keep the schematic's width bin
@@ -348,42 +349,20 @@ proc dewpa::transistors::draw {x0 y0} {
         via1 66 24.0
         via1 66 31.0
         pad x$half 66
-        rect metal2 45.6 30.8 66.16 31.2
+        rect metal2 30.34 30.8 66.16 31.2
 
-        # Ib source: two strings of two W 16 L 8 units, upper units (U) from vdd, lower units (L)
-        # to X. The lower drains join on metal2 and reach the X line below through the pull-up's
-        # metal3 drop, since the loop break's column no longer passes the lower rows.
-        set source_u 24.5
-        foreach role {U L U L} index {1 2 3 4} {
-            set u [expr {$source_u + 9.0 * ($index - 1)}]
-            place Mib${half}_$index $pfet $u $band_y 0 w 16 l 8 nf 1
-            if {$role eq "U"} {
-                via1 [expr {$u - 4.145}] [expr {$band_y + 5.5}]
-                rect metal1 [expr {$u + 4.03}] [expr {$band_y - 0.2}] [expr {$u + 4.97}] [expr {$band_y + 0.2}]
-            } else {
-                via1 [expr {$u + 4.145}] [expr {$band_y - 1.5}]
-            }
-        }
-        set last_unit [expr {$source_u + 27.0}]
-        rect metal1 [expr {$source_u - 3.98}] [expr {$band_y + 8.205}] [expr {$last_unit + 3.98}] [expr {$band_y + 9.05}]
-        rect metal1 [expr {$source_u - 0.15}] [expr {$band_y + 9.0}] [expr {$source_u + 0.15}] 62.36
-        via1 $source_u 62.2
-        rect metal2 [expr {$source_u + 9.0 + 4.145 - 0.16}] [expr {$band_y - 1.7}] [expr {$last_unit + 4.305}] [expr {$band_y - 1.3}]
-        via2 46.0 [expr {$band_y - 1.5}]
-
-        # loop break from g3 to X
-        set break_u 58.5
-        rect metal1 [expr {$last_unit + 4.03}] [expr {$band_y - 0.2}] [expr {$break_u + 0.25}] [expr {$band_y + 0.2}]
-        rect metal1 [expr {$break_u - 0.25}] [expr {$band_y - 0.2}] [expr {$break_u + 0.25}] [expr {$band_y + 6.75}]
-        rect rm1 [expr {$break_u - 0.25}] [expr {$band_y + 6.75}] [expr {$break_u + 0.25}] [expr {$band_y + 8.75}]
-        label x$half metal1 $break_u [expr {$band_y + 3.0}]
-        label g3$half metal1 [expr {$break_u + 1.0}] [expr {$band_y + 8.9}]
+        # Loop break from g3 to X
+        rect metal1 30.25 30.84 30.75 [expr {$band_y + 6.75}]
+        rect rm1 30.25 [expr {$band_y + 6.75}] 30.75 [expr {$band_y + 8.75}]
+        via1 30.5 31.0
+        label x$half metal1 30.5 [expr {$band_y + 3.0}]
+        label g3$half metal1 31.5 [expr {$band_y + 8.9}]
 
         # M3 (A) and M7 (B) interdigitated, all units drawn the same way round
         set units {D A B B A A B B A D}
         set names [list dummy_load_inner_$half M3${half}_1 M7${half}_1 M7${half}_2 M3${half}_2 \
             M3${half}_3 M7${half}_3 M7${half}_4 M3${half}_4 dummy_load_outer_$half]
-        set first 64.5
+        set first 36.5
         foreach role $units name $names index {0 1 2 3 4 5 6 7 8 9} {
             set u [expr {$first + 9.0 * $index}]
             place $name $pfet $u $band_y 0 w 16 l 8 nf 1
@@ -410,38 +389,38 @@ proc dewpa::transistors::draw {x0 y0} {
             }
         }
         set last [expr {$first + 9.0 * 8}]
-        rect metal1 [expr {$break_u - 0.25}] [expr {$band_y + 8.75}] [expr {$last + 3.98}] [expr {$band_y + 9.05}]
-        rect metal2 [expr {$first + 9.0 - 4.145 - 0.16}] [expr {$band_y + 1.3}] 153.81 [expr {$band_y + 1.7}]
-        rect metal2 [expr {$first + 18.0 + 4.145 - 0.16}] [expr {$band_y - 1.7}] 155.515 [expr {$band_y - 1.3}]
+        rect metal1 30.25 [expr {$band_y + 8.75}] [expr {$last + 3.98}] [expr {$band_y + 9.05}]
+        rect metal2 [expr {$first + 9.0 - 4.145 - 0.16}] [expr {$band_y + 1.3}] 125.81 [expr {$band_y + 1.7}]
+        rect metal2 [expr {$first + 18.0 + 4.145 - 0.16}] [expr {$band_y - 1.7}] 127.515 [expr {$band_y - 1.3}]
 
         # Cascodes: M3c drains into S, M7c into the output
-        place M3c$half $pfet 153.0 $band_y 0 w 8 l 1 nf 1
-        place M7c$half $pfet 156.0 $band_y 0 w 8 l 1 nf 1
-        via1 153.645 [expr {$band_y + 1.5}]
-        via1 155.355 [expr {$band_y - 1.5}]
-        foreach u {153.0 156.0} {
+        place M3c$half $pfet 125.0 $band_y 0 w 8 l 1 nf 1
+        place M7c$half $pfet 128.0 $band_y 0 w 8 l 1 nf 1
+        via1 125.645 [expr {$band_y + 1.5}]
+        via1 127.355 [expr {$band_y - 1.5}]
+        foreach u {125.0 128.0} {
             rect metal1 [expr {$u - 0.15}] [expr {$band_y + 4.205}] [expr {$u + 0.15}] 61.56
             via1 $u 61.4
         }
-        rect metal1 150.95 [expr {$band_y - 3.2}] 152.47 [expr {$band_y - 2.8}]
-        rect metal1 150.95 [expr {$input_y + 11.075}] 151.25 [expr {$band_y - 2.8}]
-        rect metal1 [expr {$input_u + 22.4}] [expr {$input_y + 11.075}] 151.25 [expr {$input_y + 11.425}]
-        rect metal1 156.53 [expr {$band_y - 3.2}] 158.2 [expr {$band_y - 2.8}]
-        rect metal1 157.8 0.6 158.2 [expr {$band_y - 2.8}]
-        pad out$half 158
+        rect metal1 122.95 [expr {$band_y - 3.2}] 124.47 [expr {$band_y - 2.8}]
+        rect metal1 122.95 [expr {$input_y + 11.075}] 123.25 [expr {$band_y - 2.8}]
+        rect metal1 [expr {$input_u + 22.4}] [expr {$input_y + 11.075}] 123.25 [expr {$input_y + 11.425}]
+        rect metal1 128.53 [expr {$band_y - 3.2}] 130.2 [expr {$band_y - 2.8}]
+        rect metal1 129.8 0.6 130.2 [expr {$band_y - 2.8}]
+        pad out$half 130
 
         # Supply and bias lines at the outer edge
-        via1 160 [expr {$band_y + 5.5}]
-        rect metal1 159.7 [expr {$half eq "p" ? 0.6 : $input_y - 0.2}] 160.3 [expr {$band_y + 5.66}]
+        via1 132 [expr {$band_y + 5.5}]
+        rect metal1 131.7 [expr {$half eq "p" ? 0.6 : $input_y - 0.2}] 132.3 [expr {$band_y + 5.66}]
         set bias_y [expr {$half eq "p" ? 62.2 : 61.4}]
-        rect metal1 161.8 0.6 162.2 [expr {$bias_y + 0.16}]
-        via1 162 $bias_y
+        rect metal1 133.8 0.6 134.2 [expr {$bias_y + 0.16}]
+        via1 134 $bias_y
         if {$half eq "p"} {
-            pad vdd 160
-            pad vbp 162
+            pad vdd 132
+            pad vbp 134
             pad vbnc 60
         } else {
-            pad vbpc 162
+            pad vbpc 134
         }
 
         # Power-down pull-up of X, above the band in a tongue of its n-well. Its drain drops
@@ -463,7 +442,7 @@ proc dewpa::transistors::draw {x0 y0} {
         rect metal1 [expr {$pullup_u + 0.28}] [expr {$pullup_y - 0.2}] [expr {$drop_u + 0.16}] [expr {$pullup_y + 0.2}]
         via1 $drop_u $pullup_y
         via2 $drop_u $pullup_y
-        rect metal3 [expr {$drop_u - 0.3}] 30.7 [expr {$drop_u + 0.3}] [expr {$pullup_y + 0.3}]
+        rect metal3 [expr {$drop_u - 0.3}] 30.7 [expr {$drop_u + 0.3}] [expr {$source_y - 1.2}]
         via2 $drop_u 31.0
 
         # gate up to its landing
@@ -472,10 +451,63 @@ proc dewpa::transistors::draw {x0 y0} {
         via1 $gate_u $gate_y
         via2 $gate_u $gate_y
         lappend terminals [list sleep_n [x $gate_u] [expr {[lindex $origin 1] + $gate_y}] metal3]
+
+        # Ib source: two strings of two W 16 L 8 units in a row of their own above the band, on
+        # the load's grid, with a dummy at each end. Upper units (U) from vdd, lower units (L) to X.
+        # The row's n-well joins the band's, whose top tap is the row's bottom tap.
+        set units {D U L U L D}
+        set names [list dummy_source_inner_$half Mib${half}_1 Mib${half}_2 Mib${half}_3 Mib${half}_4 \
+            dummy_source_outer_$half]
+        set first 54.5
+        set last [expr {$first + 9.0 * 5}]
+        rect nwell [expr {$first - 5.0}] [expr {$band_y + 10.0}] [expr {$last + 5.0}] [expr {$source_y + 10.6}]
+        tap nsd [expr {$first - 4.5}] [expr {$source_y + 9.75}] [expr {$last + 4.5}] [expr {$source_y + 10.25}]
+        foreach role $units name $names index {0 1 2 3 4 5} {
+            set u [expr {$first + 9.0 * $index}]
+            place $name $pfet $u $source_y 0 w 16 l 8 nf 1
+            set drain [expr {$u + 4.145}]
+            set source [expr {$u - 4.145}]
+            switch $role {
+                U {
+                    via1 $source [expr {$source_y + 5.5}]
+                    rect metal1 [expr {$u + 4.03}] [expr {$source_y - 0.2}] [expr {$u + 4.97}] [expr {$source_y + 0.2}]
+                }
+                L {
+                    via1 $drain [expr {$source_y - 1.5}]
+                }
+                D {
+                    via1 $drain [expr {$source_y + 5.5}]
+                    via1 $source [expr {$source_y + 5.5}]
+                    rect metal1 [expr {$drain - 0.35}] [expr {$source_y + 7.8}] [expr {$drain + 0.115}] [expr {$source_y + 8.435}]
+                    rect metal1 [expr {$drain - 0.35}] [expr {$source_y - 8.435}] [expr {$drain + 0.115}] [expr {$source_y - 7.8}]
+                    rect metal1 [expr {$drain - 0.115}] [expr {$source_y - 10.3}] [expr {$drain + 0.115}] [expr {$source_y - 7.9}]
+                    mcon $drain [expr {$source_y - 10.0}]
+                    if {$index == 5} {
+                        rect metal1 [expr {$drain - 0.115}] [expr {$source_y + 7.9}] [expr {$drain + 0.115}] [expr {$source_y + 10.3}]
+                        mcon $drain [expr {$source_y + 10.0}]
+                    }
+                }
+            }
+            if {$role ne "D"} {
+                rect metal1 [expr {$u - 3.98}] [expr {$source_y - 9.05}] [expr {$u + 3.98}] [expr {$source_y - 8.205}]
+                rect metal1 [expr {$u - 0.16}] [expr {$source_y - 8.3}] [expr {$u + 0.16}] 62.2
+                via1 $u 62.2
+            }
+        }
+
+        # gates joined under the row, vdd line out to the supply column, lower drains to the X drop
+        rect metal1 [expr {$first + 9.0 - 3.98}] [expr {$source_y - 9.05}] [expr {$last - 9.0 + 3.98}] [expr {$source_y - 8.75}]
+        rect metal2 [expr {$first - 4.305}] [expr {$source_y + 5.3}] 132.16 [expr {$source_y + 5.7}]
+        via1 132 [expr {$source_y + 5.5}]
+        rect metal1 131.7 [expr {$band_y + 5.5}] 132.3 [expr {$source_y + 5.66}]
+        rect metal2 [expr {$drop_u - 0.4}] [expr {$source_y - 1.7}] [expr {$last - 9.0 + 4.305}] [expr {$source_y - 1.3}]
+        via2 $drop_u [expr {$source_y - 1.5}]
+        label ib${half}1 metal1 [expr {$first + 13.5}] $source_y
+        label ib${half}2 metal1 [expr {$first + 31.5}] $source_y
     }
     set side 1
 
-    return [dict create width [expr {2 * $centre}] height 67.5 terminals $terminals]
+    return [dict create width [expr {2 * $centre}] height [expr {$source_y + 10.6}] terminals $terminals]
 }
 
 # Resistor array with its R_S and shunt switches
@@ -1054,16 +1086,15 @@ proc dewpa::draw {} {
     load dewpa_core
     snap internal
 
-    # bottom row, indented to sit centred under the wider transistor rows
+    # bottom row
     set margin 2.0
-    set indent 28.0
     set cap_width 44.4
     set gap 6.0
-    set array_x [expr {$margin + $indent + $cap_width + $gap}]
+    set array_x [expr {$margin + $cap_width + $gap}]
     set array [resistor_array $array_x $margin]
     set array_right [expr {$array_x + [dict get $array width]}]
     # both landings of a capacitor fall on even microns when its corner is 0.1 um short of one
-    set cap_p [capacitor p [expr {$margin + $indent - 0.1}] [expr {$margin + 4.0}]]
+    set cap_p [capacitor p [expr {$margin - 0.1}] [expr {$margin + 4.0}]]
     set cap_n [capacitor n [expr {2.0 * ceil(($array_right + $gap) / 2.0) - 0.1}] [expr {$margin + 4.0}]]
     set row_top [expr {max($margin + [dict get $array height], [dict get $cap_p top])}]
 

@@ -132,8 +132,8 @@ variance at code 10, and M1 only 3 %, so the offset scales with R_half (281 kΩ 
 device. Mib is now two strings of two W 16 L 8 units in series, which acts as W 32 L 16:
 the same ratio to the bias reference and four times the area. With the core extracted,
 `signoff sim signoff/dewpa.toml rejection --corner tt -j 4` then gives an output offset
-of 0.4 mV mean and 11.5 mV sigma at code 10 (-0.5 mV and 6.1 mV at code 0), so the row
-reads 35.0 mV instead of 48.7 mV. The table above predicts 11.1 mV with Mib's term
+of 0.9 mV mean and 10.6 mV sigma at code 10 (0.5 mV and 5.2 mV at code 0), so the row
+reads 32.8 mV instead of 48.7 mV. The table above predicts 11.1 mV with Mib's term
 halved. The gain, supply current and boost margin barely move (see `doc/failures.rst`).
 
 The `gain_change` bench runs the whole circuit through the decoder pins, driven by the
@@ -190,7 +190,7 @@ pad by a metal 3 strap. The figures below are from `signoff run signoff/core.tom
 
 | Item | Value |
 |---|---|
-| size | 329.6 µm by 200.8 µm, 66,184 µm² |
+| size | 273.6 µm by 214.3 µm, 58,632 µm² |
 | DRC, kit KLayout deck and Magic's full rules | 0 errors |
 | capm.10, own KLayout check (`scripts/check_capm.py`) | 0 markers |
 | LVS against `xschem/dewpa_core.sch` | match |
@@ -201,8 +201,8 @@ pad by a metal 3 strap. The figures below are from `signoff run signoff/core.tom
 Matching follows the plan. M3 and M7 of each half are interdigitated as four W 16
 units each with dummies at both ends, the I2 sinks and steering copies of both halves
 share one row around the steering diode with dummies at its ends, and the four Ib units
-of each half sit in the PMOS band between the steering mirror's outer dummy and the
-load's inner dummy. Every resistor string alternates p and n units in rows of equal
+of each half sit in a row of their own above the PMOS band, on the load's grid, with
+dummies at both ends. Every resistor string alternates p and n units in rows of equal
 vertical units, joined in serpentine with a dummy at each end of every row. M1 of each half sits in its own p-well inside
 deep n-well, tapped to S. The layout plot was drawn from the GDS by
 `scripts/plot_layout.py`, and the two plots below from the gain and walk benches of the

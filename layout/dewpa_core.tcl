@@ -207,6 +207,7 @@ proc dewpa::transistors::draw {x0 y0} {
 
     # Steering mirror with dummies, Mvi below the PMOS band
     set band_y 50.0
+    set source_y 70.0
     set mirror_y [expr {$band_y + 4.0}]
     foreach name {dummy_mirror_left Mpd Mpm dummy_mirror_right} u {-14.5 -4.5 4.5 14.5} {
         place $name $pfet $u $mirror_y 0 w 8 l 8 nf 1
@@ -258,7 +259,7 @@ proc dewpa::transistors::draw {x0 y0} {
     tap nsd -128.9 [expr {$band_y + 9.75}] 128.9 [expr {$band_y + 10.25}]
     rect metal2 -132.2 [expr {$band_y + 5.3}] 132.2 [expr {$band_y + 5.7}]
     rect metal2 -128.16 61.2 134.2 61.6
-    rect metal2 -134.2 62.0 24.66 62.4
+    rect metal2 -134.2 62.0 90.66 62.4
 
     # Cascode bias of I2, shared by both halves
     rect metal2 -60.2 2.4 60.2 2.8
@@ -350,13 +351,7 @@ proc dewpa::transistors::draw {x0 y0} {
         pad x$half 66
         rect metal2 30.34 30.8 66.16 31.2
 
-        # Ib source and the loop break from g3 to X
-        set source_u 24.5
-        place Mib$half $pfet $source_u $band_y 0 w 16 l 8 nf 1
-        via1 [expr {$source_u - 4.145}] [expr {$band_y + 5.5}]
-        rect metal1 [expr {$source_u + 4.03}] [expr {$band_y - 0.2}] 30.75 [expr {$band_y + 0.2}]
-        rect metal1 [expr {$source_u - 0.15}] [expr {$band_y + 8.205}] [expr {$source_u + 0.15}] 62.36
-        via1 $source_u 62.2
+        # Loop break from g3 to X
         rect metal1 30.25 30.84 30.75 [expr {$band_y + 6.75}]
         rect rm1 30.25 [expr {$band_y + 6.75}] 30.75 [expr {$band_y + 8.75}]
         via1 30.5 31.0
@@ -447,7 +442,7 @@ proc dewpa::transistors::draw {x0 y0} {
         rect metal1 [expr {$pullup_u + 0.28}] [expr {$pullup_y - 0.2}] [expr {$drop_u + 0.16}] [expr {$pullup_y + 0.2}]
         via1 $drop_u $pullup_y
         via2 $drop_u $pullup_y
-        rect metal3 [expr {$drop_u - 0.3}] 30.7 [expr {$drop_u + 0.3}] [expr {$pullup_y + 0.3}]
+        rect metal3 [expr {$drop_u - 0.3}] 30.7 [expr {$drop_u + 0.3}] [expr {$source_y - 1.2}]
         via2 $drop_u 31.0
 
         # gate up to its landing
@@ -456,10 +451,63 @@ proc dewpa::transistors::draw {x0 y0} {
         via1 $gate_u $gate_y
         via2 $gate_u $gate_y
         lappend terminals [list sleep_n [x $gate_u] [expr {[lindex $origin 1] + $gate_y}] metal3]
+
+        # Ib source: two strings of two W 16 L 8 units in a row of their own above the band, on
+        # the load's grid, with a dummy at each end. Upper units (U) from vdd, lower units (L) to X.
+        # The row's n-well joins the band's, whose top tap is the row's bottom tap.
+        set units {D U L U L D}
+        set names [list dummy_source_inner_$half Mib${half}_1 Mib${half}_2 Mib${half}_3 Mib${half}_4 \
+            dummy_source_outer_$half]
+        set first 54.5
+        set last [expr {$first + 9.0 * 5}]
+        rect nwell [expr {$first - 5.0}] [expr {$band_y + 10.0}] [expr {$last + 5.0}] [expr {$source_y + 10.6}]
+        tap nsd [expr {$first - 4.5}] [expr {$source_y + 9.75}] [expr {$last + 4.5}] [expr {$source_y + 10.25}]
+        foreach role $units name $names index {0 1 2 3 4 5} {
+            set u [expr {$first + 9.0 * $index}]
+            place $name $pfet $u $source_y 0 w 16 l 8 nf 1
+            set drain [expr {$u + 4.145}]
+            set source [expr {$u - 4.145}]
+            switch $role {
+                U {
+                    via1 $source [expr {$source_y + 5.5}]
+                    rect metal1 [expr {$u + 4.03}] [expr {$source_y - 0.2}] [expr {$u + 4.97}] [expr {$source_y + 0.2}]
+                }
+                L {
+                    via1 $drain [expr {$source_y - 1.5}]
+                }
+                D {
+                    via1 $drain [expr {$source_y + 5.5}]
+                    via1 $source [expr {$source_y + 5.5}]
+                    rect metal1 [expr {$drain - 0.35}] [expr {$source_y + 7.8}] [expr {$drain + 0.115}] [expr {$source_y + 8.435}]
+                    rect metal1 [expr {$drain - 0.35}] [expr {$source_y - 8.435}] [expr {$drain + 0.115}] [expr {$source_y - 7.8}]
+                    rect metal1 [expr {$drain - 0.115}] [expr {$source_y - 10.3}] [expr {$drain + 0.115}] [expr {$source_y - 7.9}]
+                    mcon $drain [expr {$source_y - 10.0}]
+                    if {$index == 5} {
+                        rect metal1 [expr {$drain - 0.115}] [expr {$source_y + 7.9}] [expr {$drain + 0.115}] [expr {$source_y + 10.3}]
+                        mcon $drain [expr {$source_y + 10.0}]
+                    }
+                }
+            }
+            if {$role ne "D"} {
+                rect metal1 [expr {$u - 3.98}] [expr {$source_y - 9.05}] [expr {$u + 3.98}] [expr {$source_y - 8.205}]
+                rect metal1 [expr {$u - 0.16}] [expr {$source_y - 8.3}] [expr {$u + 0.16}] 62.2
+                via1 $u 62.2
+            }
+        }
+
+        # gates joined under the row, vdd line out to the supply column, lower drains to the X drop
+        rect metal1 [expr {$first + 9.0 - 3.98}] [expr {$source_y - 9.05}] [expr {$last - 9.0 + 3.98}] [expr {$source_y - 8.75}]
+        rect metal2 [expr {$first - 4.305}] [expr {$source_y + 5.3}] 132.16 [expr {$source_y + 5.7}]
+        via1 132 [expr {$source_y + 5.5}]
+        rect metal1 131.7 [expr {$band_y + 5.5}] 132.3 [expr {$source_y + 5.66}]
+        rect metal2 [expr {$drop_u - 0.4}] [expr {$source_y - 1.7}] [expr {$last - 9.0 + 4.305}] [expr {$source_y - 1.3}]
+        via2 $drop_u [expr {$source_y - 1.5}]
+        label ib${half}1 metal1 [expr {$first + 13.5}] $source_y
+        label ib${half}2 metal1 [expr {$first + 31.5}] $source_y
     }
     set side 1
 
-    return [dict create width [expr {2 * $centre}] height 67.5 terminals $terminals]
+    return [dict create width [expr {2 * $centre}] height [expr {$source_y + 10.6}] terminals $terminals]
 }
 
 # Resistor array with its R_S and shunt switches

@@ -239,3 +239,10 @@ Rz's switch leaked in power-down or starved running
    signoff/dewpa.toml power_down`` at each corner, with an operating point of the same
    deck). It is now pfet_01v8 W 2 L 0.15: 3 kΩ to 0.23 MΩ in series with Rz running, and
    45 nA of the 52 nA that power-down draws at ff_85c_1v62.
+
+The model's power-down current read a microampere
+   The first power-down run of the model bench's block deck gave pd_idd = 1.04 µA at tt
+   (``signoff sim signoff/dewpa.toml model --corner tt``), where the power_down bench
+   reads under a nanoampere. The deck's earlier runs leave the outputs held at their
+   operating point through 1 Ω, so the hold sources drove R_L. The deck now frees the
+   outputs and closes the CMFB loop before the power-down run, which gives 0.49 nA.

@@ -245,4 +245,22 @@ The model's power-down current read a microampere
    (``signoff sim signoff/dewpa.toml model --corner tt``), where the power_down bench
    reads under a nanoampere. The deck's earlier runs leave the outputs held at their
    operating point through 1 Ω, so the hold sources drove R_L. The deck now frees the
-   outputs and closes the CMFB loop before the power-down run, which gives 0.49 nA.
+   outputs and closes the CMFB loop before the power-down run.
+
+The model bench crawled at the slow, cold corner
+   Once the bias had its series switch, the block deck's held DC sweeps went through gmin
+   steps at every point at ss_0c_1v62, and the ``model`` bench ran for over 16 minutes
+   there in a whole run. Copies of the deck with parts of the switches replaced showed the
+   cause: the deck's ideal 0.5 µA source driving the series switch (runs of 6 min 40 s
+   with the switch in, 61 s with it shorted). The deck now takes ibias from the
+   testbenches' PMOS mirror (``benches/reference.spice``), as every bench that raises pd
+   does, and leaves its input branch out of the supply current. The bench takes 85 s at
+   ss_0c_1v62, and the model's agreement reads 0.0025 dB there.
+
+Rz's switch at minimum length
+   Rz's switch was first a lone pfet_01v8 W 2 L 0.15, which leaked 45 nA in power-down at
+   ff_85c_1v62 and had no path where the loop rails first low. It is now W 2 L 0.5 with
+   an nfet_01v8 W 1 L 0.5 beside it on sleep_n. Power-down at ff_85c_1v62 fell from
+   52.2 nA to 8.2 nA, the CMFB margin reads 76.4° there and 99.4° at ss_0c_1v62, and the
+   wake-up at ss_85c_1v62 reads 40.8 µs (``signoff sim`` of power_down, stability and
+   wake at those corners).

@@ -4,7 +4,10 @@ Dewpa blocks for the model: core with its bias and CMFB
 .include netlist.spice
 .options itl1=2000
 vsupply vdd 0 {vdd}
-iref vdd ibias 0.5u
+* ibias from the testbench's PMOS mirror, whose input branch draws through vrefin. An
+* ideal source into the bias's series switch sent every held DC sweep through gmin steps
+* at ss_0c_1v62, for minutes a sweep.
+.include project/benches/reference.spice
 vref vocm 0 dc 0.9 ac 0
 vcmin cmin 0 dc 0.9 ac 0
 vd vd 0 dc 0 ac 0
@@ -64,7 +67,7 @@ let op_outp = v(outp)
 let op_outn = v(outn)
 let op_vcm = v(vcm)
 let op_vcmfb = v(vcmfb)
-let op_idd = -i(vsupply)
+let op_idd = -i(vsupply) - i(vrefin)
 let op_inp = v(inp)
 let op_sp = v(xcore.sp)
 let op_xp = v(xcore.xp)
@@ -254,17 +257,15 @@ ac lin 1 1k 1k
 let load_cm_on_re = -real(i(vholdp))
 print load_cm_on_re
 
-* power-down, without the decoder, the loop closed and the outputs free. The reference
-* current goes too, as its mirror stops once the bias's series switch opens.
+* power-down, without the decoder, the loop closed and the outputs free
 alter rholdp = 1e12
 alter rholdn = 1e12
 alter rholdcm = 1e12
 alter rcmfb = 1
 alter vsleep dc = $supply
 alter vsleepn dc = 0
-alter iref dc = 0
 op
-let pd_idd = -i(vsupply)
+let pd_idd = -i(vsupply) - i(vrefin)
 print pd_idd
 .endc
 .end

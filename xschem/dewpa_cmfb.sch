@@ -246,16 +246,15 @@ C {devices/lab_pin.sym} 3480 -200 0 0 {name=l157 lab=sleep_n}
 C {devices/lab_pin.sym} 3520 -170 0 1 {name=l158 lab=diode}
 C {devices/lab_pin.sym} 3520 -200 0 1 {name=l159 lab=vdd}
 T {Mudiode: as Mufirst, on diode, so the loads Mla and Mlb are off too} 3590 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=Mrz W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=Mrz W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l160 lab=first}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l161 lab=sleep}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l162 lab=rz_top}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l163 lab=vdd}
-T {Mrz: W 2 L 0.15, opens Rz's far end in power-down. Running, its gate is at vss and first
-sits 0.45 V to 0.75 V below vdd, so it adds 3 k (ff_85c_1v62) to 0.23 M (ss_0c_1v62) to
-Rz's 0.42 M. The CMFB margin stays above 76 degrees. In power-down it stands off the supply
-and leaks 45 nA at ff_85c_1v62, the largest term there. L 0.5 cut that to a few nA but
-gave 19 M at ss_0c_1v62, where first sits below its threshold} 3590 -40 0 0 0.2 0.2 {}
+T {Mrz: W 2 L 0.5 with Mrzn beside it, opens Rz's far end in power-down. Running, first sits
+0.45 V to 0.75 V below vdd, where Mrz conducts at fast corners and Mrzn at slow ones. In power-down
+both stand off the supply. L 0.5 keeps the leakage at nanoamperes; at L 0.15 Mrz leaked 45 nA at
+ff_85c_1v62, and that length of pfet_01v8 made DC sweeps crawl through gmin steps} 3590 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=Mzh W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l164 lab=zero}
 C {devices/lab_pin.sym} 3480 200 0 0 {name=l165 lab=sleep}
@@ -264,3 +263,11 @@ C {devices/lab_pin.sym} 3520 200 0 1 {name=l167 lab=vss}
 T {Mzh: W 1 L 1, holds the zero node with vcmfb in power-down, so Cc keeps
 0 V, within 0.25 V of its running voltage, instead of the whole supply,
 and the tail need not slew it on wake-up (DR-26)} 3590 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=Mrzn W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 370 0 1 {name=l168 lab=first}
+C {devices/lab_pin.sym} 3480 400 0 0 {name=l169 lab=sleep_n}
+C {devices/lab_pin.sym} 3520 430 0 1 {name=l170 lab=rz_top}
+C {devices/lab_pin.sym} 3520 400 0 1 {name=l171 lab=vss}
+T {Mrzn: W 1 L 0.5, gate sleep_n, in parallel with Mrz. It carries Rz where first sits
+low (slow corners, start-up and a railed loop), where Mrz alone would leave Rz and the zero node
+floating} 3590 360 0 0 0.2 0.2 {}

@@ -264,7 +264,8 @@ ranges and the supply current. Its last pin, pd (high: power-down), scales the
 transconductance, the CMFB drive and the supply current by a smooth step of the pin
 voltage, so the outputs fall to vss through R_L, and the supply current is then the
 parameter idd_pd, which the model bench takes from a block run of the bias, CMFB and
-core in power-down (0.49 nA at tt, the decoder's leakage aside). After pd falls the
+core in power-down (0.076 nA at tt, the decoder's leakage aside, from `signoff sim
+signoff/dewpa.toml model --corner tt`). After pd falls the
 bias comes back with the time constant tau_wake, a nominal 7.4 µs from the wake bench
 at tt (34 µs to 1 %), which is not extracted at each corner. The `model` bench (`python3 -m measure.model`) takes
 every parameter from block runs on the extracted core at the corner (the

@@ -83,30 +83,17 @@ is built and met, and `signoff/pending` is empty.
 
 ### Offset, rejection and gain changes
 
-Two benches hold rows of the project's own in `signoff/dewpa.toml`, beside the table
-above. The datasheet does not carry them yet. Every figure below is from `signoff sim
-signoff/dewpa.toml BENCH -j 2` with the core extracted and the bias, CMFB and decoder as
-schematics.
-
-The `rejection` bench settles the whole circuit in a 100 µs transient from its operating
-point with gain_load high, and takes the differential output there as the output offset.
-It stops unless `.op` lands within 0.1 mV of that point, since `.ac` linearises about
-`.op`. It then runs `.ac` from the input difference, from vdd and from the input common
-mode. PSRR and CMRR are input referred: the differential gain over the gain from vdd, or
-from the input common mode, to the differential output. The input-referred offset is the
-output offset over the DC gain. Without mismatch the halves are equal, so the offset is
-nanovolts and the rejections read 82 dB to 141 dB at tt. The rows are judged at tt over
-16 fixed-seed mismatch samples at codes 0 and 10 (4.9 s of CPU a run, 32 runs).
-
-| Figure | Limit | Code 0 | Code 10 | Row |
-|---|---|---|---|---|
-| output offset, mean and sigma | | 2.2 mV, 6.5 mV | 4.7 mV, 14.7 mV | |
-| output offset, mean ± 3 sigma | ±50 mV | -17.4 mV to 21.8 mV | -39.3 mV to 48.7 mV | output_offset |
-| input-referred offset, sigma | | 11.5 mV | 1.48 mV | |
-| PSRR at 100 Hz, worst sample | at least 60 dB | 80.9 dB | 97.9 dB | psrr_100hz |
-| PSRR at 10 kHz, worst sample | at least 40 dB | 44.5 dB | 64.2 dB | psrr_10khz |
-| CMRR at 50 Hz, worst sample | at least 70 dB | 89.4 dB | 107.3 dB | cmrr_50hz |
-| CMRR at 10 kHz, worst sample | | 74.6 dB | 88.8 dB | |
+Two benches hold rows of the project's own in `signoff/dewpa.toml`, and their figures
+from the whole run are in the results table above (rows `output_offset` to
+`gain_load_glitch`). The `rejection` bench settles the whole circuit in a 100 µs
+transient from its operating point with gain_load high, and takes the differential
+output there as the output offset. It stops unless `.op` lands within 0.1 mV of that
+point, since `.ac` linearises about `.op`. It then runs `.ac` from the input difference,
+from vdd and from the input common mode. PSRR and CMRR are input referred: the
+differential gain over the gain from vdd, or from the input common mode, to the
+differential output. Without mismatch the halves are equal, so the offset is nanovolts
+and the rejections read 82 dB to 141 dB at tt. The rows are judged at tt over 16
+fixed-seed mismatch samples at codes 0 and 10.
 
 No resistor carries DC between the halves, so the output offset is mostly the current
 error of each half times R_half. We checked that with a 1 mV threshold shift on each
@@ -195,7 +182,7 @@ pad by a metal 3 strap. The figures below are from `signoff run signoff/core.tom
 | capm.10, own KLayout check (`scripts/check_capm.py`) | 0 markers |
 | LVS against `xschem/dewpa_core.sch` | match |
 | wiring on outp and outn beside the kit's resistor capacitance | 54 fF and 67 fF (at most 100 fF) |
-| boost margin with the kit's p-well junction added (`make junction`) | 67.0° at ff_0c_1v98, code 0 |
+| boost margin with the kit's p-well junction added (`make junction`) | 67.1° at ff_0c_1v98, code 0 |
 | planted layout fault (a well-tie via left out) | caught by LVS |
 
 Matching follows the plan. M3 and M7 of each half are interdigitated as four W 16
@@ -229,28 +216,18 @@ sits on a bias or gate node, never in the signal path.
 
 The last pair shortens the wake-up. Without it Cc charges to the supply in power-down,
 and the CMFB tail must slew it back before the loop settles. At ss_85c_1v62 that took
-69.6 µs; with Cc held it takes 44.5 µs.
+69.6 µs; with Cc held it takes about 40 µs. Mrz (pfet_01v8 W 2 L 0.5) has an nfet_01v8
+beside it on sleep_n, so Rz keeps a path wherever first sits.
 
 Every bench that ramps the supply or raises pd feeds ibias from a kit PMOS mirror on
 vdd (`benches/reference.spice`) whose input branch draws through its own 0 V source.
 The power-down current is what vdd gives the macro, less that input branch and the
 testbench's pin buffers, with the decoder's leakage included. vocm stays at 0.9 V.
-At ff_85c_1v62 the largest term is the leakage of Rz's switch (45 nA of 52 nA, from an
-operating point of the power_down deck), which stands off the whole supply.
-
-| Figure | Row | Limit | tt | Worst | Where |
-| --- | --- | --- | --- | --- | --- |
-| supply current, pd high for 1 ms | `power_down_current`, `power_down_current_corners` | 50 nA at tt, 1 µA at every corner | 0.76 nA | 52.2 nA | ff_85c_1v62 |
-| wake-up from pd falling, codes 0 and 10 | `wake_time` | 100 µs (goal 50 µs) | 34.1 µs | 44.5 µs | ss_85c_1v62, code 0 |
-| wake-up after a supply ramp with pd held high, code 10 | `wake_time_after_ramp` | 100 µs | 33.0 µs | 39.4 µs | ss_85c_1v62 |
-
 Wake-up ends when the differential output is within 1 % of its final value and the
-output common mode within 5 mV of vocm. The figures come from `signoff sim
-signoff/dewpa.toml BENCH --corner C -j 2 --samples 0` (benches power_down, wake and
-wake_ramp) at the five corners, with the core extracted and the bias, CMFB and decoder
-as schematics. They are not in the datasheet's table yet, which comes from a whole run.
-Each wake run keeps its waveform in `wake.txt` (time from pd falling, pd, differential
-output, output common mode, vdd) for a datasheet curve. The planted fault
+output common mode within 5 mV of vocm. The figures of the power_down, wake and
+wake_ramp benches are in the results table above. Each wake run keeps its waveform in
+`wake.txt` (time from pd falling, pd, differential output, output common mode, vdd),
+from which `scripts/datasheet.py` draws the datasheet's wake-up curve. The planted fault
 cmfb_first_pullup_missing leaves first's pull-up out (DR-25), and power-down then draws
 3.1 µA at tt.
 

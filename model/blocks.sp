@@ -2,7 +2,10 @@ Dewpa blocks for the model: core with its bias and CMFB
 * signoff's header and netlist, linked into the run folder by the model bench
 .include corner.spice
 .include netlist.spice
-.options itl1=2000
+* Without gmin steps: at ff_0c_1v98 the held DC sweeps went through gmin stepping at
+* every point and ran for over 25 minutes. Each point starts from the last one, and with
+* gminsteps=0 the same sweeps give the same currents in under a minute.
+.options itl1=2000 gminsteps=0
 vsupply vdd 0 {vdd}
 * ibias from the testbench's PMOS mirror, whose input branch draws through vrefin. An
 * ideal source into the bias's series switch sent every held DC sweep through gmin steps

@@ -256,6 +256,10 @@ The model bench crawled at the slow, cold corner
    testbenches' PMOS mirror (``benches/reference.spice``), as every bench that raises pd
    does, and leaves its input branch out of the supply current. The bench takes 85 s at
    ss_0c_1v62, and the model's agreement reads 0.0025 dB there.
+   At ff_0c_1v98 the same sweeps still went through gmin steps, for over 25 minutes in a
+   whole run. The deck now sets gminsteps=0, since each held point starts from the last
+   one. A copy of the deck with the ideal source, run beside it at ff_0c_1v98, gives the
+   same sweeps, and the deck now runs in under a minute there.
 
 Rz's switch at minimum length
    Rz's switch was first a lone pfet_01v8 W 2 L 0.15, which leaked 45 nA in power-down at
@@ -264,7 +268,3 @@ Rz's switch at minimum length
    52.2 nA to 8.2 nA, the CMFB margin reads 76.4° there and 99.4° at ss_0c_1v62, and the
    wake-up at ss_85c_1v62 reads 40.8 µs (``signoff sim`` of power_down, stability and
    wake at those corners).
-   At ff_0c_1v98 the same sweeps still went through gmin steps, for over 25 minutes in a
-   whole run. The deck now sets gminsteps=0: each held point starts from the last one,
-   the sweeps give the same currents within 1 µA in 2 V of headroom sweep (a copy of the
-   deck with the ideal source, run beside it), and the bench runs in under a minute there.

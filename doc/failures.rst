@@ -259,7 +259,9 @@ The model bench crawled at the slow, cold corner
    At ff_0c_1v98 the same sweeps still went through gmin steps, for over 25 minutes in a
    whole run. The deck now sets gminsteps=0, since each held point starts from the last
    one. A copy of the deck with the ideal source, run beside it at ff_0c_1v98, gives the
-   same sweeps, and the deck now runs in under a minute there.
+   same sweeps. At tt the headroom sweep with M7 off then crawled through source steps,
+   so that sweep alone has gmin steps back. Copies of the deck in signoff's run folders
+   take 58 s at ff_0c_1v98 and 2 min 7 s at tt.
 
 Rz's switch at minimum length
    Rz's switch was first a lone pfet_01v8 W 2 L 0.15, which leaked 45 nA in power-down at

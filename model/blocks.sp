@@ -3,8 +3,9 @@ Dewpa blocks for the model: core with its bias and CMFB
 .include corner.spice
 .include netlist.spice
 * Without gmin steps: at ff_0c_1v98 the held DC sweeps went through gmin stepping at
-* every point and ran for over 25 minutes. Each point starts from the last one, and with
-* gminsteps=0 the same sweeps give the same currents in under a minute.
+* every point and ran for over 25 minutes. Each point starts from the last one. The
+* headroom sweep with M7 off turns them back on, since at tt it crawls through source
+* steps without them.
 .options itl1=2000 gminsteps=0
 vsupply vdd 0 {vdd}
 * ibias from the testbench's PMOS mirror, whose input branch draws through vrefin. An
@@ -214,6 +215,7 @@ let i_on = i(vholdp)
 wrdata headroom_on.txt i_on
 alter rbpc = 1e12
 alter rholdbpc = 1
+option gminsteps=10
 dc vholdp $hold_p $supply 0.005
 let i_off = i(vholdp)
 wrdata headroom_off.txt i_off

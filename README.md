@@ -43,34 +43,45 @@ for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spic
 
 | Figure | Specification | Typical | Worst | Where | Source | Row |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain error, worst code at 1 kHz | ±0.5 dB | 0.067 dB | 0.136 dB | ff_85c_1v62 | extracted core | `gain_error` |
-| gain error under mismatch | ±0.5 dB (stretch ±0.25) | | 0.139 dB | tt, 16 samples | extracted core | `gain_error_mismatch` |
-| smallest step | at least 2.2 dB | 2.46 dB | 2.45 dB | ff_85c_1v62 | extracted core | `step_min` |
-| smallest step under mismatch | at least 2.2 dB | | 2.42 dB | tt, 16 samples | extracted core | `step_min_mismatch` |
+| gain error, worst code at 1 kHz | ±0.5 dB | 0.058 dB | 0.108 dB | ff_85c_1v62 | extracted core | `gain_error` |
+| gain error under mismatch | ±0.5 dB (stretch ±0.25) |  | 0.210 dB | tt, 16 samples | extracted core | `gain_error_mismatch` |
+| smallest step | at least 2.2 dB | 2.47 dB | 2.46 dB | ff_85c_1v62 | extracted core | `step_min` |
+| smallest step under mismatch | at least 2.2 dB |  | 2.41 dB | tt, 16 samples | extracted core | `step_min_mismatch` |
 | largest step | at most 2.8 dB | 2.50 dB | 2.50 dB | ff_0c_1v98 | extracted core | `step_max` |
-| largest step under mismatch | at most 2.8 dB | | 2.52 dB | tt, 16 samples | extracted core | `step_max_mismatch` |
-| -3 dB bandwidth at +20 dB | at least 50 kHz | 148 kHz | 120 kHz | ss_85c_1v62 | extracted core | `bandwidth` |
-| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 6.08 µVrms | 6.66 µVrms | ss_85c_1v62 | extracted core | `noise` |
-| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.4 dBc | -78.1 dBc | ff_85c_1v62 | extracted core | `thd_max_gain` |
-| THD, -5 dB, 400 mVpp in | at most -46 dBc | -95.0 dBc | -85.8 dBc | ff_85c_1v62 | extracted core | `thd_min_gain` |
-| CMFB phase margin, every code | at least 55° | 80.2° | 76.0° | ff_85c_1v62, code 7 | extracted core | `cmfb_phase_margin` |
-| boost phase margin, every code | at least 45° | 71.4° | 68.9° | ff_0c_1v98, code 0 | extracted core | `boost_phase_margin` |
-| output common mode after a supply ramp | within 20 mV | 0.165 mV | 0.218 mV | ff_85c_1v62 | extracted core | `startup_common_mode` |
-| gain at the reset code after a supply ramp | ±0.5 dB | 0.027 dB | 0.049 dB | ss_85c_1v62 | extracted core | `startup_gain` |
-| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.80 µA | | tt only | extracted core | `supply_current` |
-| whole circuit, all codes through the decoder | ±0.5 dB | 0.068 dB | | tt only | extracted core | `walk_all_codes` |
-| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.068 dB | 0.140 dB | ff_85c_1v62 | extracted core | `steps_every_corner` |
-| model gain against the transistors | at most 0.2 dB | 0.003 dB | 0.004 dB | ff_85c_1v62 | model and extracted core | `model_agreement` |
-| model gain error (own row) | ±0.5 dB | 0.070 dB | 0.141 dB | ff_85c_1v62 | model | `model_gain_error` |
-| decoder bench, failed checks | 0 | 0 | | no corner | RTL (Icarus) and model | `logic_failures` |
-| decoder bench, checks | at least 16 | 38 | | no corner | RTL (Icarus) and model | `logic_checks` |
-| unknown outputs after reset | 0 | 0 | | no corner | RTL (Icarus) | `logic_reset_unknowns` |
-| decoder route violations | 0 | 0 | | routed layout | routed decoder | `flow_route_violations` |
-| decoder setup slack, slow library | at least 0 ns | 18.5 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
-| decoder hold slack, slow library | at least 0 ns | 0.834 ns | | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
-| decoder setup slack, fast library | at least 0 ns | 19.4 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
-| decoder hold slack, fast library | at least 0 ns | 0.276 ns | | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
-| timing derate, early and late | at least 5 % | 5 % | | both libraries | routed decoder | `flow_derate` |
+| largest step under mismatch | at most 2.8 dB |  | 2.53 dB | tt, 16 samples | extracted core | `step_max_mismatch` |
+| -3 dB bandwidth at +20 dB | at least 50 kHz | 147 kHz | 120 kHz | ss_85c_1v62 | extracted core | `bandwidth` |
+| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 5.64 µVrms | 6.13 µVrms | ss_85c_1v62 | extracted core | `noise` |
+| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.8 dBc | -79.6 dBc | ff_85c_1v62 | extracted core | `thd_max_gain` |
+| THD, -5 dB, 400 mVpp in | at most -46 dBc | -95.2 dBc | -88.0 dBc | ff_85c_1v62 | extracted core | `thd_min_gain` |
+| CMFB phase margin, every code | at least 55° | 81.4° | 76.4° | ff_85c_1v62, code 7 | extracted core | `cmfb_phase_margin` |
+| boost phase margin, every code | at least 45° | 71.6° | 69.0° | ff_0c_1v98, code 0 | extracted core | `boost_phase_margin` |
+| output common mode after a supply ramp | within 20 mV | 0.163 mV | 0.215 mV | ff_85c_1v62 | extracted core | `startup_common_mode` |
+| gain at the reset code after a supply ramp | ±0.5 dB | 0.033 dB | 0.056 dB | ss_85c_1v62 | extracted core | `startup_gain` |
+| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.77 µA |  | tt only | extracted core | `supply_current` |
+| whole circuit, all codes through the decoder | ±0.5 dB | 0.059 dB |  | tt only | extracted core | `walk_all_codes` |
+| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.059 dB | 0.110 dB | ff_85c_1v62 | extracted core | `steps_every_corner` |
+| model gain against the transistors | at most 0.2 dB | 0.003 dB | 0.005 dB | ff_85c_1v62 | model and extracted core | `model_agreement` |
+| model gain error (own row) | ±0.5 dB | 0.061 dB | 0.112 dB | ff_85c_1v62 | model | `model_gain_error` |
+| decoder bench, failed checks | 0 | 0 |  | no corner | RTL (Icarus) and model | `logic_failures` |
+| decoder bench, checks | at least 16 | 38 |  | no corner | RTL (Icarus) and model | `logic_checks` |
+| unknown outputs after reset | 0 | 0 |  | no corner | RTL (Icarus) | `logic_reset_unknowns` |
+| decoder route violations | 0 | 0 |  | routed layout | routed decoder | `flow_route_violations` |
+| decoder setup slack, slow library | at least 0 ns | 18.5 ns |  | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
+| decoder hold slack, slow library | at least 0 ns | 0.834 ns |  | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
+| decoder setup slack, fast library | at least 0 ns | 19.4 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
+| decoder hold slack, fast library | at least 0 ns | 0.276 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
+| timing derate, early and late | at least 5 % | 5 % |  | both libraries | routed decoder | `flow_derate` |
+| power-down supply current, 1.8 V, 27 C (own row) | at most 50 nA | 0.340 nA |  | tt only | extracted core | `power_down_current` |
+| power-down supply current (own row) | at most 1 µA | 0.340 nA | 8.16 nA | ff_85c_1v62 | extracted core | `power_down_current_corners` |
+| wake-up from pd, codes 0 and 10 (own row) | at most 100 µs | 42.6 µs | 42.6 µs | tt, code 0 | extracted core | `wake_time` |
+| wake-up after a supply ramp with pd held (own row) | at most 100 µs | 42.4 µs | 45.1 µs | ss_85c_1v62 | extracted core | `wake_time_after_ramp` |
+| output offset, codes 0 and 10 (own row) | within ±50 mV at 3 sigma |  | -25.6 mV to 24.3 mV | tt, mean ± 3 sigma of 16 samples | extracted core | `output_offset` |
+| PSRR at 100 Hz, input referred (own row) | at least 60 dB | 81.4 dB | 81.4 dB | tt, 16 samples, code 0 | extracted core | `psrr_100hz` |
+| PSRR at 10 kHz, input referred (own row) | at least 40 dB | 48.1 dB | 48.1 dB | tt, 16 samples, code 0 | extracted core | `psrr_10khz` |
+| CMRR at 50 Hz, input referred (own row) | at least 70 dB | 90.1 dB | 90.1 dB | tt, 16 samples, code 0 | extracted core | `cmrr_50hz` |
+| settling to 1 % after a code change (own row) | at most 10 µs | 4.43 µs | 5.53 µs | ss_85c_1v62 | extracted core | `gain_change_settling` |
+| output common-mode step after a code change (own row) | at most 60 mV | 32.7 mV | 43.4 mV | ff_0c_1v98 | extracted core | `gain_change_common_mode` |
+| glitch after a gain_load edge without a code change (own row) | at most 4 mV | 0.009 mV | 0.020 mV | ff_85c_1v62 | extracted core | `gain_load_glitch` |
 
 Two rows of the project's own hold outside this run. The resistance at S reads device
 parameters, which hold on the schematic only, so it is judged in
@@ -79,7 +90,9 @@ missed (row `s_node_resistance`, at least 120 MΩ: 170 MΩ worst, at ss_0c_1v62_
 the schematic). The core alone has its gain row in `signoff/core.toml`, beside its DRC
 and LVS. The corner crossings of passives against transistors were run once outside CI
 (`doc/corner_crossings.rst`), and every row holds there. Every row of the specification
-is built and met, and `signoff/pending` is empty.
+is built and met, and `signoff/pending` is empty. The rows marked "own row" are the
+project's own, beyond the specification. The table is from `signoff run signoff/dewpa.toml
+--only spec` on the final design; the planted faults were run in earlier whole runs.
 
 ### Offset, rejection and gain changes
 

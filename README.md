@@ -362,8 +362,9 @@ make test   # the same builds, then pytest, the capm.10 and output wiring checks
 
 `make` prints the gain of every code, loaded through the decoder pins, from the
 whole circuit on transistors with the core extracted. `make test` is what CI runs
-(`.ci/run`, which also installs the packages). On this 8-core machine `.ci/run` took
-343 s of wall time from a clean clone with an empty HOME.
+(`.ci/run`, which also installs the packages). Its wall time for this version has not
+been measured yet. The spec stage of `signoff run signoff/dewpa.toml` took 315 s on
+this 8-core machine.
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,
 `xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout`,

@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := dewpa_core dewpa_cmfb dewpa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # blocks that a deck includes itself where a configuration does not list them
-SUBCKTS := $(patsubst %,build/xschem/subckt/%.spice,$(filter-out dewpa_core,$(CELLS)))
+SUBCKTS := $(CELLS:%=build/xschem/subckt/%.spice)
 
 .PHONY: all netlists decoder layout model records records-check capm wiring junction test datasheet clean
 
@@ -44,15 +44,16 @@ build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder
 		|| { tail -n 20 build/decoder/openroad.log; exit 1; }
 	@grep -q '^\.SUBCKT dewpa_decoder ' $@
 
-# core layout; Magic writes the GDS, never committed
-layout: build/layout/dewpa_core.gds
+# layouts; Magic writes the GDS, never committed
+DRAWN := dewpa_core
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/dewpa_core.gds: layout/dewpa_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dewpa_core.tcl </dev/null >build/layout/magic.log 2>&1 \
-		|| { tail -n 20 build/layout/magic.log; exit 1; }
-	@grep -E '^dewpa_core:' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -n 20 build/layout/$*.log; exit 1; }
+	@grep -E '^$*:' build/layout/$*.log
 	@test -s $@
 
 # behavioural model for ngspice
@@ -79,9 +80,10 @@ records-check: netlists decoder layout model
 	$(PYTHON) -m measure.records --params build/records/extract/spec/model/tt/params.txt --out build/records \
 		--transistors $(CHECK) --doc doc/model_records.rst
 
-# capm.10, which the sign-off DRC deck does not carry
+# capm.10, which the sign-off DRC deck does not carry, on every drawn cell with a MIM
+MIM_CELLS := dewpa_core
 capm: layout
-	$(PYTHON) scripts/check_capm.py build/layout/dewpa_core.gds
+	for cell in $(MIM_CELLS); do $(PYTHON) scripts/check_capm.py build/layout/$$cell.gds || exit 1; done
 
 # wiring on each output beside its 1 pF, at most 100 fF (kit resistor capacitance aside)
 wiring: layout netlists

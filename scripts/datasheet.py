@@ -121,8 +121,10 @@ def number(value):
 
 
 def spread(entries, limit):
-    # min, typical and max; typical is tt, at its worst code where the row takes one a code
-    typical = [value for where, value in entries if where == "tt" or where.startswith("tt code=")]
+    # min, typical and max; typical is tt, at its worst code where the row takes one a code,
+    # and a row judged over mismatch samples has none
+    typical = [value for where, value in entries
+               if (where == "tt" or where.startswith("tt code=")) and "sample" not in where]
     low = min(entries, key=lambda entry: entry[1])
     high = max(entries, key=lambda entry: entry[1])
     if "min" in limit and "max" in limit:
@@ -133,9 +135,11 @@ def spread(entries, limit):
 
 def conditions(entries):
     places = sorted({re.sub(r" (sample \d+|code=\d+)$", "", where) for where, _ in entries})
-    samples = sum(1 for where, _ in entries if " sample " in where)
+    samples = {match.group(1) for where, _ in entries if (match := re.search(r" sample (\d+)$", where))}
     if samples:
-        return f"{samples} mismatch samples at tt"
+        codes = sorted({int(match.group(1)) for where, _ in entries if (match := re.search(r"code=(\d+)", where))})
+        at_codes = f", codes {' and '.join(map(str, codes))}" if codes else ""
+        return f"{len(samples)} mismatch samples at tt{at_codes}"
     if places == ["tt"]:
         return "tt only"
     if len(places) == len(CORNERS):

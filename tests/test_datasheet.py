@@ -51,7 +51,23 @@ def test_two_sided_limit_has_no_typical(tmp_path):
     header, offset = table_rows(datasheet.characteristics_table(
         values, limits, [("offset", "output_offset", "mV", "x")], "t"))
     assert offset[2:5] == ["-12.5", "", "7.25"]
-    assert offset[6] == "2 mismatch samples at tt"
+    assert offset[6] == "2 mismatch samples at tt, codes 0 and 10"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_give_no_typical(tmp_path, order):
+    # the worst sample at tt is not a typical figure, whichever order the run lists them in
+    records = ["psrr_100hz,tt code=0 sample 1,81.4,dB,schematic",
+               "psrr_100hz,tt code=0 sample 2,127.0,dB,schematic",
+               "psrr_100hz,tt code=10 sample 1,90.5,dB,schematic",
+               "psrr_100hz,tt code=10 sample 2,84.2,dB,schematic"][::order]
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(records) + "\n")
+    values = datasheet.read_values(str(path))
+    header, psrr = table_rows(datasheet.characteristics_table(
+        values, {"psrr_100hz": {"min": 60}}, [("psrr", "psrr_100hz", "dB", "x")], "t"))
+    assert psrr[2:5] == ["81.4", "", "127"]
+    assert psrr[6] == "2 mismatch samples at tt, codes 0 and 10"
 
 
 def test_garbled_value_fails(tmp_path):

@@ -166,6 +166,28 @@ def characteristics_table(values, limits, rows, title):
     return lines
 
 
+def offset_table(values):
+    # mean and sigma of the output offset from the row's mean - 3 sigma and mean + 3 sigma
+    bounds = {}
+    for where, value in values.get("output_offset", []):
+        match = re.fullmatch(r"tt code=(\d+), 3sigma of (\d+) samples", where)
+        if not match:
+            raise DatasheetError(f"output_offset: unexpected place {where!r}")
+        bounds.setdefault((int(match.group(1)), int(match.group(2))), []).append(value)
+    if not bounds:
+        raise DatasheetError("row output_offset has no figure in the run")
+    lines = [".. list-table:: Output offset over fixed-seed mismatch samples at tt (mV)",
+             "   :header-rows: 1", "", "   * - Code", "     - Samples", "     - Mean", "     - Sigma",
+             "     - Mean - 3 sigma", "     - Mean + 3 sigma"]
+    for (code, count), pair in sorted(bounds.items()):
+        if len(pair) != 2:
+            raise DatasheetError(f"output_offset at code {code}: {len(pair)} bounds, expected 2")
+        low, high = sorted(pair)
+        lines += [f"   * - {code}", f"     - {count}", f"     - {number((low + high) / 2)}",
+                  f"     - {number((high - low) / 6)}", f"     - {number(low)}", f"     - {number(high)}"]
+    return lines
+
+
 def run_folder(spec, bench, corner):
     folder = os.path.join(spec, bench, corner)
     if not os.path.isdir(folder):
@@ -201,6 +223,8 @@ def write_table(spec, values, limits, output):
     lines += characteristics_table(values, limits, CHARACTERISTICS, "Electrical characteristics")
     lines += [""]
     lines += characteristics_table(values, limits, MODES, "Power-down, offset, rejection and gain changes")
+    lines += [""]
+    lines += offset_table(values)
     lines += [""]
     lines += characteristics_table(values, limits, DECODER, "Decoder")
     lines += [""]

@@ -107,3 +107,31 @@ def test_readme_agrees_with_datasheet():
         # README: figure, specification, typical, worst, where, source, row
         first = [re.match(r"-?[0-9.]*", cell).group(0) for cell in cells[2:4]]
         assert first == [typical, worst], f"{name}: README {first}, datasheet {[typical, worst]}"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_mean_and_sigma(tmp_path, order):
+    records = ['output_offset,"tt code=10, 3sigma of 32 samples",-30.0,mV,schematic',
+               'output_offset,"tt code=10, 3sigma of 32 samples",24.0,mV,schematic',
+               'output_offset,"tt code=0, 3sigma of 32 samples",-10.0,mV,schematic',
+               'output_offset,"tt code=0, 3sigma of 32 samples",14.0,mV,schematic'][::order]
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(records) + "\n")
+    header, code0, code10 = table_rows(datasheet.offset_table(datasheet.read_values(str(path))))
+    assert code0 == ["0", "32", "2", "4", "-10", "14"]
+    assert code10 == ["10", "32", "-3", "9", "-30", "24"]
+
+
+def test_offset_needs_both_bounds(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\n'
+                    'output_offset,"tt code=10, 3sigma of 32 samples",-30.0,mV,schematic\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_table(datasheet.read_values(str(path)))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_table({})
+
+
+def test_offset_garbled_place_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_table({"output_offset": [("tt code=10 sample 3", 1.0)]})

@@ -45,7 +45,7 @@ build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder
 	@grep -q '^\.SUBCKT dewpa_decoder ' $@
 
 # layouts; Magic writes the GDS, never committed
-DRAWN := dewpa_core
+DRAWN := dewpa_core dewpa_bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl

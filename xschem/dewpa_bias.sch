@@ -98,35 +98,6 @@ C {devices/lab_pin.sym} 1280 340 0 0 {name=l61 lab=vbn}
 C {devices/lab_pin.sym} 1320 370 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1320 340 0 1 {name=l63 lab=vss}
 T {Msb: W 8 L 20, copies ibias 1:1 into the PMOS branch} 1390 300 0 0 0.2 0.2 {}
-T {wire estimates} 0 500 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 620 0 0 {name=Cw1 m=1 value=40f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 590 0 1 {name=l64 lab=vbn}
-C {devices/lab_pin.sym} 0 650 0 1 {name=l65 lab=vss}
-T {wire estimate} -30 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 620 0 0 {name=Cw2 m=1 value=30f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l66 lab=vbnc}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l67 lab=vss}
-T {wire estimate} 270 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 620 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 590 0 1 {name=l68 lab=vbp}
-C {devices/lab_pin.sym} 600 650 0 1 {name=l69 lab=vdd}
-T {wire estimate} 570 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 620 0 0 {name=Cw4 m=1 value=30f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 590 0 1 {name=l70 lab=vbpc}
-C {devices/lab_pin.sym} 900 650 0 1 {name=l71 lab=vdd}
-T {wire estimate} 870 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 620 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 590 0 1 {name=l72 lab=ref_mid}
-C {devices/lab_pin.sym} 1200 650 0 1 {name=l73 lab=vss}
-T {wire estimate} 1170 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 620 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1500 590 0 1 {name=l74 lab=sink_mid}
-C {devices/lab_pin.sym} 1500 650 0 1 {name=l75 lab=vss}
-T {wire estimate} 1470 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 620 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1800 590 0 1 {name=l76 lab=pref_mid}
-C {devices/lab_pin.sym} 1800 650 0 1 {name=l77 lab=vdd}
-T {wire estimate} 1770 680 0 0 0.2 0.2 {}
 T {power-down} 2200 -650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=Msw W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -530 0 1 {name=l78 lab=ibias_on}

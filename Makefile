@@ -106,6 +106,7 @@ test: netlists decoder layout model
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/dewpa --records build/records --out doc
 	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_core.gds --out doc/core_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_bias.gds --out doc/bias_layout.png
 
 clean:
 	rm -rf build

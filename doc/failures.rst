@@ -270,3 +270,11 @@ Rz's switch at minimum length
    52.2 nA to 8.2 nA, the CMFB margin reads 76.4° there and 99.4° at ss_0c_1v62, and the
    wake-up at ss_85c_1v62 reads 40.8 µs (``signoff sim`` of power_down, stability and
    wake at those corners).
+
+Contacts crowded at the corners of the bias's resistor ring
+   In the first drawing of the bias, the side strips of the substrate ring around Rn and
+   Rp ended at the middle of its top strip, so their contact columns stopped 0.115 µm
+   from the top strip's contact row. KLayout's deck found two li.3 and two ct.2 errors
+   there, and Magic's full rules 40 more (li.3, li.c2 and mcon.2). The side strips now
+   run to the top strip's outer edge, so the contacts overlap and merge, and both decks
+   find nothing.

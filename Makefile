@@ -45,7 +45,7 @@ build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder
 	@grep -q '^\.SUBCKT dewpa_decoder ' $@
 
 # layouts; Magic writes the GDS, never committed
-DRAWN := dewpa_core
+DRAWN := dewpa_core dewpa_bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -106,6 +106,7 @@ test: netlists decoder layout model
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff/dewpa --records build/records --out doc
 	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_core.gds --out doc/core_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/dewpa_bias.gds --out doc/bias_layout.png
 
 clean:
 	rm -rf build

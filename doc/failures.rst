@@ -278,3 +278,21 @@ Contacts crowded at the corners of the bias's resistor ring
    there, and Magic's full rules 40 more (li.3, li.c2 and mcon.2). The side strips now
    run to the top strip's outer edge, so the contacts overlap and merge, and both decks
    find nothing.
+
+Wake-up read through trapezoidal ringing
+   The wake benches ran with ngspice's default trapezoidal rule and a largest step of
+   0.5 µs, and the differential output rang from point to point with a period of
+   1.0 µs. At ff_0c_1v98 and code 10 the ripple reached 0.23 % of the final value 20 µs
+   to 30 µs after pd fell, inside the 1 % band that the wake time reads. Both wake
+   benches now run with gear integration, which leaves 0.003 %. The wake time there
+   moved from 37.51 µs to 37.45 µs, and the worst figures stayed 42.6 µs (wake, tt,
+   code 0) and 45.1 µs (wake_ramp, ss_85c_1v62) (``signoff sim`` of wake and wake_ramp
+   at every corner, core extracted, bias and CMFB as schematics).
+
+Output offset judged on too few samples
+   The output offset row took mean and 3 sigma over 16 fixed-seed samples, and sigma at
+   code 10 moved from about 8.5 mV to 12.5 mV from one draw of 16 to another, so the
+   row's margin depended on the seed. The offset and rejection rows now take 32 samples.
+   Over those, code 10 gives a mean of -1.3 mV and a sigma of 9.8 mV, and code 0 -0.8 mV
+   and 4.6 mV (``signoff sim`` of rejection at tt, core extracted, bias and CMFB as
+   schematics).

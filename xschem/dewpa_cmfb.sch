@@ -187,10 +187,23 @@ C {devices/lab_pin.sym} 3100 -630 0 1 {name=l127 lab=rz_5}
 C {devices/lab_pin.sym} 3100 -570 0 1 {name=l128 lab=zero}
 C {devices/lab_pin.sym} 3080 -600 0 0 {name=l129 lab=vss}
 T {Rz1 to Rz6: 6 units (0.42 M), above 1/gm of Mo at every corner, so the zero stays in the left half plane} 2280 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=Cc model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -300 0 0 {name=Cc1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -330 0 1 {name=l130 lab=zero}
 C {devices/lab_pin.sym} 2300 -270 0 1 {name=l131 lab=vcmfb}
-T {Cc: 48 x 48 um MIM, about 4.6 pF, puts the loop crossing at 15 kHz to 25 kHz with 77 degrees or more, with the core at every code and corner} 2340 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -300 0 0 {name=Cc2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2450 -330 0 1 {name=l172 lab=zero}
+C {devices/lab_pin.sym} 2450 -270 0 1 {name=l173 lab=vcmfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -300 0 0 {name=Cc3 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -330 0 1 {name=l174 lab=zero}
+C {devices/lab_pin.sym} 2600 -270 0 1 {name=l175 lab=vcmfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 -300 0 0 {name=Cc4 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2750 -330 0 1 {name=l176 lab=zero}
+C {devices/lab_pin.sym} 2750 -270 0 1 {name=l177 lab=vcmfb}
+T {Cc1 to Cc4: four 24 x 24 um MIM units in parallel, 4.67 pF nominal (one 48 um plate gave 4.64 pF),
+since the kit's generator draws a MIM of at most 30 um. The loop crosses at 15 kHz to 25 kHz.
+CMFB schematic, core extracted, signoff sim signoff/dewpa.toml stability at the five corners
+(build/cc4/stability): worst CMFB margin 76.5 deg at ff_85c_1v62, code 7. Wake bench at
+ss_85c_1v62 (build/cc4/wake): 41.0 us at code 10, 39.5 us at code 0} 2280 -230 0 0 0.2 0.2 {}
 T {wire estimates} 0 680 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l132 lab=vcmfb}

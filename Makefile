@@ -45,7 +45,7 @@ build/decoder/dewpa_decoder.spice: build/decoder/dewpa_decoder.v scripts/decoder
 	@grep -q '^\.SUBCKT dewpa_decoder ' $@
 
 # layouts; Magic writes the GDS, never committed
-DRAWN := dewpa_core
+DRAWN := dewpa_core dewpa_cmfb
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -81,7 +81,7 @@ records-check: netlists decoder layout model
 		--transistors $(CHECK) --doc doc/model_records.rst
 
 # capm.10, which the sign-off DRC deck does not carry, on every drawn cell with a MIM
-MIM_CELLS := dewpa_core
+MIM_CELLS := dewpa_core dewpa_cmfb
 capm: layout
 	for cell in $(MIM_CELLS); do $(PYTHON) scripts/check_capm.py build/layout/$$cell.gds || exit 1; done
 

@@ -204,39 +204,6 @@ since the kit's generator draws a MIM of at most 30 um. The loop crosses at 15 k
 CMFB schematic, core extracted, signoff sim signoff/dewpa.toml stability at the five corners
 (build/cc4/stability): worst CMFB margin 76.5 deg at ff_85c_1v62, code 7. Wake bench at
 ss_85c_1v62 (build/cc4/wake): 41.0 us at code 10, 39.5 us at code 0} 2280 -230 0 0 0.2 0.2 {}
-T {wire estimates} 0 680 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l132 lab=vcmfb}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l133 lab=vss}
-T {wire estimate} -30 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 800 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 300 770 0 1 {name=l134 lab=first}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l135 lab=vdd}
-T {wire estimate} 270 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 800 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l136 lab=diode}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l137 lab=vdd}
-T {wire estimate} 570 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 800 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 900 770 0 1 {name=l138 lab=source_a}
-C {devices/lab_pin.sym} 900 830 0 1 {name=l139 lab=vss}
-T {wire estimate} 870 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 800 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 770 0 1 {name=l140 lab=source_b}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=l141 lab=vss}
-T {wire estimate} 1170 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 800 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1500 770 0 1 {name=l142 lab=tail}
-C {devices/lab_pin.sym} 1500 830 0 1 {name=l143 lab=vss}
-T {wire estimate} 1470 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 800 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1800 770 0 1 {name=l144 lab=zero}
-C {devices/lab_pin.sym} 1800 830 0 1 {name=l145 lab=vss}
-T {wire estimate} 1770 860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 800 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l146 lab=sink_mid}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l147 lab=vss}
-T {wire estimate} 2070 860 0 0 0.2 0.2 {}
 T {power-down} 3400 -750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -600 0 0 {name=Mdo W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -630 0 1 {name=l148 lab=vcmfb}

@@ -270,3 +270,31 @@ Rz's switch at minimum length
    52.2 nA to 8.2 nA, the CMFB margin reads 76.4° there and 99.4° at ss_0c_1v62, and the
    wake-up at ss_85c_1v62 reads 40.8 µs (``signoff sim`` of power_down, stability and
    wake at those corners).
+
+Zero's run too close to Cc
+   The first draw of the CMFB ran zero in metal3 0.9 µm below Cc's plates, and Magic's
+   full rules flagged capm.11 (a MIM at least 1.34 µm from metal3 of another net). The
+   run now passes 1.5 µm below the plates.
+
+Mo's source strap beside its own bar
+   The strap that takes Mo's source up to the n-well tap first ran 0.05 µm from the
+   generator's source-drain bar, a metal1 spacing error. It now runs 0.2 µm clear of the
+   bar, joined to it by a short stub at the bar's middle.
+
+The input pair's units fall in another model bin
+   The input pair is drawn as ABBA units of W 4 L 4 for its common centroid, so each
+   device of the sheet's W 8 becomes two W 4 units, which the kit models in its 3 µm to
+   5 µm bin. In a one-off ngspice deck at tt (0.5 V drain, 0.45 V gate) two W 4 units
+   draw 15 % less than one W 8 device, about 6 mV of threshold. Both halves move
+   together, so the pair stays matched, and the benches with the CMFB extracted meet
+   every row. LVS merges the parallel units against the sheet's single device.
+
+The CMFB's sheet faults stopped biting once it was drawn
+   With dewpa_cmfb's layout in ``signoff/dewpa.toml`` the benches simulate the extracted
+   CMFB, so a patch on its sheet alone no longer reaches them. With cmfb_miller_tenth
+   planted, a copy of the tree still gave 77.2° of CMFB margin at ff_85c_1v62
+   (``signoff sim`` of stability, CMFB extracted). The three CMFB faults now plant their
+   slip in the sheet and in the layout script and build both, and their rows catch them
+   in copies of the tree (``signoff sim`` of startup, stability and power_down, CMFB
+   extracted): 447 mV of common-mode error at tt, -12.4° of margin at ff_85c_1v62 and
+   3.3 µA of power-down current at tt.

@@ -19,8 +19,9 @@ Features:
   trim
 - microwatt supply current, including the bias reference
 - code changes through transparent latches with an asynchronous clear
-- the core (transconductor, mirrors and every resistor array) drawn and extracted
-- a Verilog-A model whose parameters come from block runs on the extracted core
+- the core (transconductor, mirrors and every resistor array), the bias and the CMFB
+  drawn and extracted
+- a Verilog-A model whose parameters come from block runs on the extracted cells
 
 The measured figures are in the tables under Electrical characteristics, each with the
 run that made it.
@@ -140,7 +141,11 @@ codes 0 and 10, once after a steady supply and once after a supply ramp with pd 
 high. In power-down Cc of the CMFB is held near its running voltage (Mrz opens Rz's far
 end and Mzh ties the zero node to vcmfb), so the CMFB needs no slewing at wake-up.
 The curve below is the wake bench at tt and code 10, drawn by ``scripts/datasheet.py``.
-The output common mode overshoots to about 1.0 V and settles to vocm with the CMFB loop.
+In the first 10 µs to 15 µs after pd falls the output common mode swings from vss to
+within about 0.1 V of vdd and back down to 0.2 V to 0.7 V before the CMFB loop takes
+hold, and the differential output overshoots to up to 3.7 times its final value (wake
+bench at every corner, codes 0 and 10). The outputs are valid only after the wake-up
+time, so an ADC must not sample them before it.
 
 .. image:: wake.png
 
@@ -217,13 +222,17 @@ Electrical characteristics
 The table below is written by ``scripts/datasheet.py`` from one whole run of
 ``signoff run signoff/dewpa.toml``, which CI makes on every landing and compares with
 this table. That run simulates Magic's extraction of the core (capacitance only) with
-the bias, CMFB and decoder as schematics, at the five corners: tt (1.8 V, 27 C),
+the bias and the CMFB extracted the same way, and the decoder as its synthesised netlist,
+at the five corners: tt (1.8 V, 27 C),
 ss_0c_1v62 and ss_85c_1v62 (passives high), ff_85c_1v62 and ff_0c_1v98 (passives
-low). Rows marked "16 mismatch samples" come from fixed-seed mismatch runs at tt.
+low). Rows marked "mismatch samples" come from fixed-seed mismatch runs at tt, and have no
+typical figure.
 Min and max are over the corners (or samples) and, for the phase margins, over the
 eleven codes too; typical is tt, at its worst code. The benches drive each input
 through 10 kΩ and load each output with 1 pF. The source column says whether a figure
-comes from the extracted core, the Verilog-A model or the decoder's logic views.
+comes from the extracted cells (core, bias and CMFB), the Verilog-A model or the
+decoder's logic views. The output offset row is judged at mean ± 3 sigma, and its mean
+and sigma are in the table after it.
 
 .. include:: characteristics.rst
 
@@ -293,19 +302,43 @@ Not characterised
 -----------------
 
 Slew rate has not been simulated. Offset, PSRR and CMRR are simulated at tt alone, over
-16 mismatch samples (a nominal run has equal halves and reads nanovolts of offset).
-Noise is from ``.noise`` at the operating point; ngspice's devices
-are silent in a transient. The bias, CMFB and decoder are not drawn yet, so their
-wiring is estimated.
+32 mismatch samples (a nominal run has equal halves and reads nanovolts of offset).
+Noise is from ``.noise`` at the operating point; ngspice's devices are silent in a
+transient. The cells are not yet placed in one macro, so the wiring between them is
+not in any figure, and the decoder is simulated as synthesised, without the buffers
+that the flow adds.
 
 Layout
 ------
 
+The three analog cells are drawn in Magic, each by its own short script with the kit's
+device generators, and each is signed off alone with its own configuration: no DRC
+error in the kit's KLayout deck or Magic's full rules, and an LVS match against its
+schematic. Every port is labelled on metal4 at the cell's edge that faces the core's
+port edge in the macro. The core and the CMFB also pass the project's capm.10 check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size
+     - Sign-off
+   * - dewpa_core
+     - ``layout/dewpa_core.tcl``
+     - 273.6 µm by 214.3 µm
+     - ``signoff run signoff/core.toml``
+   * - dewpa_bias
+     - ``layout/dewpa_bias.tcl``
+     - 53.2 µm by 77.6 µm
+     - ``signoff run signoff/bias.toml``
+   * - dewpa_cmfb
+     - ``layout/dewpa_cmfb.tcl``
+     - 60.0 µm by 129.0 µm
+     - ``signoff run signoff/cmfb.toml``
+
 .. image:: core_layout.png
 
-The core (transconductor, mirrors, Cx and every resistor array with its switches) is
-one Magic cell of 273.6 µm by 214.3 µm (58,632 µm²), drawn by ``layout/dewpa_core.tcl``
-with the kit's device generators. ``signoff run signoff/core.toml`` finds no DRC error
-in the kit's KLayout deck or Magic's full rules and an LVS match against the
-schematic. Every port is labelled on metal at the cell's edge. Bias, CMFB and decoder
-are not drawn yet.
+.. image:: bias_layout.png
+
+.. image:: cmfb_layout.png

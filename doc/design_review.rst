@@ -6,8 +6,9 @@ fault was worked through as a concrete case at its worst corner. The layout plan
 read the same way later (DR-8 to DR-12), and the cases that drawing the core and
 running the corner crossings raised follow them (DR-13 to DR-15). The model, the
 decoder's bench and its flow brought DR-16 to DR-24. The plan for power-down and the
-whole macro was read last (DR-25 to DR-31). DR-27, DR-28, DR-29 and DR-31 concern the
-macro, which is not drawn yet, so they stay open. The table keeps the result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
+whole macro was read next (DR-25 to DR-31), and the power-down build as landed last
+(DR-32 and DR-33). DR-27 and DR-31 concern the macro, which is not assembled yet, so
+they stay open. The table keeps the result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
 The last column names the run or row that now covers the case.
 
 .. list-table::
@@ -290,15 +291,21 @@ The last column names the run or row that now covers the case.
      - The CMFB's schematic holds one 48 µm Cc while its layout will need four 24 µm
        plates, and capm.10 is checked on the core alone.
      - minor
-     - Open: the CMFB is not drawn yet. Four units in the schematic and the capm.10
-       check on the CMFB's and the macro's GDS come with it.
-     - Not covered yet (LVS of the CMFB and the macro, capm.10 in CI).
+     - Cc is four 24 µm cap_mim_m3_1 units in the schematic (4.67 pF) and in
+       ``layout/dewpa_cmfb.tcl``, as a 2 by 2 array on clear field. The capm.10 check
+       runs on the CMFB's GDS as on the core's. The macro's GDS is not drawn yet.
+     - LVS of the CMFB in ``signoff run signoff/cmfb.toml`` (and its planted fault
+       cc_plate_unstrapped), ``make capm`` in CI, and the rows cmfb_drawn_phase_margin
+       and cmfb_phase_margin with the CMFB extracted.
    * - DR-29
      - A configuration that leaves the core unlisted reaches it only if the benches
        include its netlist, or its benches fail for the bench's sake.
      - minor
-     - Open: bias.toml and cmfb.toml come with the drawn bias and CMFB.
-     - Not covered yet (the rows of bias.toml and cmfb.toml).
+     - ``benches/dut.spice`` includes every leaf's netlist, the core's too, and
+       signoff drops each copy where a configuration lists the cell.
+     - Rows bias_startup_common_mode (``signoff/bias.toml``) and
+       cmfb_drawn_phase_margin (``signoff/cmfb.toml``), which simulate the core's
+       schematic through that include.
    * - DR-30
      - With a series switch in the ibias path, an ideal current source drives the pin
        above vdd while the switch is starved early in a supply ramp, and has nowhere to
@@ -314,3 +321,20 @@ The last column names the run or row that now covers the case.
      - Open: the macro is not drawn yet. The flow's pin constraints will fix the pins
        on the edge facing the core.
      - Not covered yet (the macro's LVS, and the flow bench's rows unchanged).
+   * - DR-32
+     - In the first 10 µs to 20 µs of a wake-up the output common mode rises to within
+       0.1 V of vdd and dips again, and the differential output overshoots to several
+       times its final value. The wake benches' trapezoidal ringing sat inside the 1 %
+       band that they measure.
+     - minor
+     - The datasheet states that the outputs are valid only after the wake-up time and
+       shows the swing. Both wake benches run with gear integration, which takes the
+       ripple from 0.23 % to 0.003 % at ff_0c_1v98, code 10.
+     - Rows wake_time and wake_time_after_ramp, and the datasheet's wake-up curve.
+   * - DR-33
+     - The output offset row's mean plus 3 sigma over 16 samples moved by a third from
+       one draw to another, so its margin depended on the seed.
+     - minor
+     - The offset and rejection rows take 32 samples, and the datasheet gives the
+       offset's mean and sigma at each code.
+     - Row output_offset, and the offset table of ``doc/characteristics.rst``.

@@ -22,7 +22,7 @@ from measure import records, wrdata  # noqa: E402
 CORNERS = ["tt", "ss_0c_1v62", "ss_85c_1v62", "ff_85c_1v62", "ff_0c_1v98"]
 CODES = range(11)
 RUN = "signoff run signoff/dewpa.toml"
-TRANSISTORS = "extracted core"
+TRANSISTORS = "extracted cells"
 
 # datasheet rows: label, spec row, symbol for the unit, source
 CHARACTERISTICS = [
@@ -43,7 +43,7 @@ CHARACTERISTICS = [
     ("Supply current, 1.8 V, 27 C", "supply_current", "µA", TRANSISTORS),
     ("Whole circuit, codes 0 to 10 through the pins, gain error", "walk_all_codes", "dB", TRANSISTORS),
     ("Whole circuit, reset then code changes, gain error", "steps_every_corner", "dB", TRANSISTORS),
-    ("Model gain against the transistors", "model_agreement", "dB", "model and extracted core"),
+    ("Model gain against the transistors", "model_agreement", "dB", "model and extracted cells"),
     ("Model gain error", "model_gain_error", "dB", "model"),
 ]
 
@@ -254,7 +254,7 @@ def plot_response(spec, output):
     axes.set_ylabel("differential gain (dB)")
     axes.set_ylim(-25, 25)
     axes.legend(title="code", fontsize=6, ncol=2, loc="lower left")
-    finish(figure, axes, "Gain of every code, extracted core, tt", output)
+    finish(figure, axes, "Gain of every code, extracted cells, tt", output)
 
 
 def plot_corner_errors(gains, output):
@@ -268,7 +268,7 @@ def plot_corner_errors(gains, output):
     axes.set_ylabel("gain - nominal (dB)")
     axes.set_ylim(-0.6, 0.6)
     axes.legend(fontsize=6, ncol=3, loc="lower left")
-    finish(figure, axes, "Gain error of every code at 1 kHz, extracted core", output)
+    finish(figure, axes, "Gain error of every code at 1 kHz, extracted cells", output)
 
 
 def plot_mismatch(spec, output):
@@ -284,7 +284,7 @@ def plot_mismatch(spec, output):
     axes.set_xlabel("gain - nominal (dB)")
     axes.set_ylabel("codes")
     finish(figure, axes, f"Gain error of each code over {len(folders)} mismatch samples, tt, "
-           "extracted core", output)
+           "extracted cells", output)
 
 
 def plot_noise(spec, output):
@@ -295,7 +295,7 @@ def plot_noise(spec, output):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/√Hz)")
     axes.legend(fontsize=6)
-    finish(figure, axes, "Input-referred noise density at +20 dB, extracted core", output)
+    finish(figure, axes, "Input-referred noise density at +20 dB, extracted cells", output)
 
 
 def plot_thd(folder, values, output):
@@ -340,11 +340,11 @@ def plot_startup(spec, output):
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=6, loc="center right")
-    finish(figure, axes, "Start-up from a 100 µs supply ramp, reset code, extracted core, tt", output)
+    finish(figure, axes, "Start-up from a 100 µs supply ramp, reset code, extracted cells, tt", output)
 
 
 def plot_wake(spec, output):
-    table = wrdata.read(os.path.join(run_folder(spec, "wake", "tt_code_10.0"), "wake.txt"))
+    table = wrdata.read(os.path.join(run_folder(spec, "wake", "tt_code_10"), "wake.txt"))
     time = table.vector("from_release")*1e6
     shown = (time >= -10) & (time <= 100)
     figure, axes = plt.subplots(figsize=(6, 3.2))
@@ -353,7 +353,7 @@ def plot_wake(spec, output):
     axes.set_xlabel("time from pd falling (µs)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=6, loc="center right")
-    finish(figure, axes, "Wake-up with 10 mV differential input, code 10, extracted core, tt", output)
+    finish(figure, axes, "Wake-up with 10 mV differential input, code 10, extracted cells, tt", output)
 
 
 def plot_wave(spec, bench, title, output, zoom=None):
@@ -400,9 +400,9 @@ def main(arguments=None):
         plot_startup(spec, os.path.join(arguments.out, "startup.png"))
         plot_wake(spec, os.path.join(arguments.out, "wake.png"))
         # gain_load pulses at 3.04 ms (code 10) and 6.04 ms (code 5)
-        plot_wave(spec, "steps", "Reset, then codes 10 and 5 loaded with a signal present, extracted core, tt",
+        plot_wave(spec, "steps", "Reset, then codes 10 and 5 loaded with a signal present, extracted cells, tt",
                   os.path.join(arguments.out, "gain_change.png"), zoom=(5.9, 6.3))
-        plot_wave(spec, "walk", "Codes 0 to 10 loaded through the pins, extracted core, tt",
+        plot_wave(spec, "walk", "Codes 0 to 10 loaded through the pins, extracted cells, tt",
                   os.path.join(arguments.out, "walk.png"))
     except (DatasheetError, wrdata.MeasureError, records.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -29,39 +29,42 @@ is copied 1:1 into resistive loads, and every gain is a ratio of poly resistors.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/dewpa.toml` (as CI
-makes it), with the core drawn in Magic and extracted (capacitance only), and the bias,
-CMFB and decoder as schematics with estimated wire loads. "Typical" is tt (1.8 V, 27 C),
+Every figure below comes from one run of `signoff run signoff/dewpa.toml --only spec`
+(the stage of the whole run that makes the figures), with the core, the bias and the
+CMFB each drawn in Magic and extracted (capacitance only), and the decoder as its
+synthesised netlist. The wiring between the cells is not drawn yet, since the cells are
+not yet placed in one macro. "Typical" is tt (1.8 V, 27 C),
 and "worst" is the worst of the five corners (tt, ss_0c_1v62, ss_85c_1v62, ff_85c_1v62,
-ff_0c_1v98), or of 16 fixed-seed mismatch samples at tt where the row says so. The model
+ff_0c_1v98), or of 16 fixed-seed mismatch samples at tt where the row says so (32 for the offset and
+rejection rows). The model
 rows compare the Verilog-A model, with its parameters taken from block runs on the
 extracted core at each corner, against the same transistors. The datasheet
 (`doc/datasheet.rst`) carries the same figures with their minimum, typical and maximum,
 and `tests/test_datasheet.py` holds this table to it. Note that signoff's own table calls
-every transistor-level figure "met on the schematic", although the netlist it simulates
-for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spice`).
+every transistor-level figure "met on the schematic", although the netlists it simulates
+for the three analog cells are the extracted ones (`build/signoff/dewpa/netlists/`).
 
 | Figure | Specification | Typical | Worst | Where | Source | Row |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain error, worst code at 1 kHz | ±0.5 dB | 0.058 dB | 0.108 dB | ff_85c_1v62 | extracted core | `gain_error` |
-| gain error under mismatch | ±0.5 dB (stretch ±0.25) |  | 0.210 dB | tt, 16 samples | extracted core | `gain_error_mismatch` |
-| smallest step | at least 2.2 dB | 2.47 dB | 2.46 dB | ff_85c_1v62 | extracted core | `step_min` |
-| smallest step under mismatch | at least 2.2 dB |  | 2.41 dB | tt, 16 samples | extracted core | `step_min_mismatch` |
-| largest step | at most 2.8 dB | 2.50 dB | 2.50 dB | ff_0c_1v98 | extracted core | `step_max` |
-| largest step under mismatch | at most 2.8 dB |  | 2.53 dB | tt, 16 samples | extracted core | `step_max_mismatch` |
-| -3 dB bandwidth at +20 dB | at least 50 kHz | 147 kHz | 120 kHz | ss_85c_1v62 | extracted core | `bandwidth` |
-| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 5.64 µVrms | 6.13 µVrms | ss_85c_1v62 | extracted core | `noise` |
-| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.8 dBc | -79.6 dBc | ff_85c_1v62 | extracted core | `thd_max_gain` |
-| THD, -5 dB, 400 mVpp in | at most -46 dBc | -95.2 dBc | -88.0 dBc | ff_85c_1v62 | extracted core | `thd_min_gain` |
-| CMFB phase margin, every code | at least 55° | 81.4° | 76.4° | ff_85c_1v62, code 7 | extracted core | `cmfb_phase_margin` |
-| boost phase margin, every code | at least 45° | 71.6° | 69.0° | ff_0c_1v98, code 0 | extracted core | `boost_phase_margin` |
-| output common mode after a supply ramp | within 20 mV | 0.163 mV | 0.215 mV | ff_85c_1v62 | extracted core | `startup_common_mode` |
-| gain at the reset code after a supply ramp | ±0.5 dB | 0.033 dB | 0.056 dB | ss_85c_1v62 | extracted core | `startup_gain` |
-| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.77 µA |  | tt only | extracted core | `supply_current` |
-| whole circuit, all codes through the decoder | ±0.5 dB | 0.059 dB |  | tt only | extracted core | `walk_all_codes` |
-| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.059 dB | 0.110 dB | ff_85c_1v62 | extracted core | `steps_every_corner` |
-| model gain against the transistors | at most 0.2 dB | 0.003 dB | 0.005 dB | ff_85c_1v62 | model and extracted core | `model_agreement` |
-| model gain error (own row) | ±0.5 dB | 0.061 dB | 0.112 dB | ff_85c_1v62 | model | `model_gain_error` |
+| gain error, worst code at 1 kHz | ±0.5 dB | 0.058 dB | 0.108 dB | ff_85c_1v62 | extracted cells | `gain_error` |
+| gain error under mismatch | ±0.5 dB (stretch ±0.25) |  | 0.159 dB | tt, 16 samples | extracted cells | `gain_error_mismatch` |
+| smallest step | at least 2.2 dB | 2.47 dB | 2.46 dB | ff_85c_1v62 | extracted cells | `step_min` |
+| smallest step under mismatch | at least 2.2 dB |  | 2.43 dB | tt, 16 samples | extracted cells | `step_min_mismatch` |
+| largest step | at most 2.8 dB | 2.50 dB | 2.50 dB | ff_0c_1v98 | extracted cells | `step_max` |
+| largest step under mismatch | at most 2.8 dB |  | 2.53 dB | tt, 16 samples | extracted cells | `step_max_mismatch` |
+| -3 dB bandwidth at +20 dB | at least 50 kHz | 147 kHz | 120 kHz | ss_85c_1v62 | extracted cells | `bandwidth` |
+| input noise, 0.5 Hz to 1 kHz, +20 dB | at most 15 µVrms | 5.64 µVrms | 6.13 µVrms | ss_85c_1v62 | extracted cells | `noise` |
+| THD, +20 dB, 400 mVpp out | at most -46 dBc | -86.8 dBc | -79.6 dBc | ff_85c_1v62 | extracted cells | `thd_max_gain` |
+| THD, -5 dB, 400 mVpp in | at most -46 dBc | -95.2 dBc | -88.0 dBc | ff_85c_1v62 | extracted cells | `thd_min_gain` |
+| CMFB phase margin, every code | at least 55° | 82.0° | 77.2° | ff_85c_1v62, code 7 | extracted cells | `cmfb_phase_margin` |
+| boost phase margin, every code | at least 45° | 71.6° | 69.1° | ff_0c_1v98, code 0 | extracted cells | `boost_phase_margin` |
+| output common mode after a supply ramp | within 20 mV | 0.195 mV | 0.249 mV | ff_85c_1v62 | extracted cells | `startup_common_mode` |
+| gain at the reset code after a supply ramp | ±0.5 dB | 0.033 dB | 0.056 dB | ss_85c_1v62 | extracted cells | `startup_gain` |
+| supply current at 1.8 V, 27 C | at most 20 µA (stretch 10) | 8.77 µA |  | tt only | extracted cells | `supply_current` |
+| whole circuit, all codes through the decoder | ±0.5 dB | 0.059 dB |  | tt only | extracted cells | `walk_all_codes` |
+| whole circuit, reset then codes 10 and 5 | ±0.5 dB | 0.059 dB | 0.110 dB | ff_85c_1v62 | extracted cells | `steps_every_corner` |
+| model gain against the transistors | at most 0.2 dB | 0.005 dB | 0.005 dB | ff_85c_1v62 | model and extracted cells | `model_agreement` |
+| model gain error (own row) | ±0.5 dB | 0.063 dB | 0.113 dB | ff_85c_1v62 | model | `model_gain_error` |
 | decoder bench, failed checks | 0 | 0 |  | no corner | RTL (Icarus) and model | `logic_failures` |
 | decoder bench, checks | at least 16 | 38 |  | no corner | RTL (Icarus) and model | `logic_checks` |
 | unknown outputs after reset | 0 | 0 |  | no corner | RTL (Icarus) | `logic_reset_unknowns` |
@@ -71,28 +74,28 @@ for the core is the extracted one (`build/signoff/dewpa/netlists/dewpa_core.spic
 | decoder setup slack, fast library | at least 0 ns | 19.4 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
 | decoder hold slack, fast library | at least 0 ns | 0.276 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
 | timing derate, early and late | at least 5 % | 5 % |  | both libraries | routed decoder | `flow_derate` |
-| power-down supply current, 1.8 V, 27 C (own row) | at most 50 nA | 0.340 nA |  | tt only | extracted core | `power_down_current` |
-| power-down supply current (own row) | at most 1 µA | 0.340 nA | 8.16 nA | ff_85c_1v62 | extracted core | `power_down_current_corners` |
-| wake-up from pd, codes 0 and 10 (own row) | at most 100 µs | 42.6 µs | 42.6 µs | tt, code 0 | extracted core | `wake_time` |
-| wake-up after a supply ramp with pd held (own row) | at most 100 µs | 42.4 µs | 45.1 µs | ss_85c_1v62 | extracted core | `wake_time_after_ramp` |
-| output offset, codes 0 and 10 (own row) | within ±50 mV at 3 sigma |  | -25.6 mV to 24.3 mV | tt, mean ± 3 sigma of 16 samples | extracted core | `output_offset` |
-| PSRR at 100 Hz, input referred (own row) | at least 60 dB | 81.4 dB | 81.4 dB | tt, 16 samples, code 0 | extracted core | `psrr_100hz` |
-| PSRR at 10 kHz, input referred (own row) | at least 40 dB | 48.1 dB | 48.1 dB | tt, 16 samples, code 0 | extracted core | `psrr_10khz` |
-| CMRR at 50 Hz, input referred (own row) | at least 70 dB | 90.1 dB | 90.1 dB | tt, 16 samples, code 0 | extracted core | `cmrr_50hz` |
-| settling to 1 % after a code change (own row) | at most 10 µs | 4.43 µs | 5.53 µs | ss_85c_1v62 | extracted core | `gain_change_settling` |
-| output common-mode step after a code change (own row) | at most 60 mV | 32.7 mV | 43.4 mV | ff_0c_1v98 | extracted core | `gain_change_common_mode` |
-| glitch after a gain_load edge without a code change (own row) | at most 4 mV | 0.009 mV | 0.020 mV | ff_85c_1v62 | extracted core | `gain_load_glitch` |
+| power-down supply current, 1.8 V, 27 C (own row) | at most 50 nA | 0.345 nA |  | tt only | extracted cells | `power_down_current` |
+| power-down supply current (own row) | at most 1 µA | 0.345 nA | 8.16 nA | ff_85c_1v62 | extracted cells | `power_down_current_corners` |
+| wake-up from pd, codes 0 and 10 (own row) | at most 100 µs | 44.0 µs | 44.0 µs | tt, code 0 | extracted cells | `wake_time` |
+| wake-up after a supply ramp with pd held (own row) | at most 100 µs | 43.8 µs | 46.5 µs | ss_85c_1v62 | extracted cells | `wake_time_after_ramp` |
+| output offset, codes 0 and 10 (own row) | within ±50 mV at 3 sigma |  | -29.5 mV to 29.5 mV | tt, mean ± 3 sigma of 32 samples | extracted cells | `output_offset` |
+| PSRR at 100 Hz, input referred (own row) | at least 60 dB |  | 80.3 dB | tt, 32 samples, code 0 | extracted cells | `psrr_100hz` |
+| PSRR at 10 kHz, input referred (own row) | at least 40 dB |  | 45.3 dB | tt, 32 samples, code 0 | extracted cells | `psrr_10khz` |
+| CMRR at 50 Hz, input referred (own row) | at least 70 dB |  | 85.7 dB | tt, 32 samples, code 0 | extracted cells | `cmrr_50hz` |
+| settling to 1 % after a code change (own row) | at most 10 µs | 4.43 µs | 5.53 µs | ss_85c_1v62 | extracted cells | `gain_change_settling` |
+| output common-mode step after a code change (own row) | at most 60 mV | 32.6 mV | 43.3 mV | ff_0c_1v98 | extracted cells | `gain_change_common_mode` |
+| glitch after a gain_load edge without a code change (own row) | at most 4 mV | 0.009 mV | 0.020 mV | ff_85c_1v62 | extracted cells | `gain_load_glitch` |
 
 Two rows of the project's own hold outside this run. The resistance at S reads device
 parameters, which hold on the schematic only, so it is judged in
 `signoff/schematic_only.toml` at the five corners and at the two crossings where it once
 missed (row `s_node_resistance`, at least 120 MΩ: 170 MΩ worst, at ss_0c_1v62_rlow, on
-the schematic). The core alone has its gain row in `signoff/core.toml`, beside its DRC
-and LVS. The corner crossings of passives against transistors were run once outside CI
+the schematic). Each drawn cell also has a configuration of its own, with its DRC, LVS and one
+row on that cell alone (section "The drawn cells"). The corner crossings of passives against transistors were run once outside CI
 (`doc/corner_crossings.rst`), and every row holds there. Every row of the specification
 is built and met, and `signoff/pending` is empty. The rows marked "own row" are the
-project's own, beyond the specification. The table is from `signoff run signoff/dewpa.toml
---only spec` on the final design; the planted faults were run in earlier whole runs.
+project's own, beyond the specification. The planted faults run in the whole run that CI
+makes.
 
 ### Offset, rejection and gain changes
 
@@ -105,36 +108,17 @@ point, since `.ac` linearises about `.op`. It then runs `.ac` from the input dif
 from vdd and from the input common mode. PSRR and CMRR are input referred: the
 differential gain over the gain from vdd, or from the input common mode, to the
 differential output. Without mismatch the halves are equal, so the offset is nanovolts
-and the rejections read 82 dB to 141 dB at tt. The rows are judged at tt over 16
+and the rejections are far above their limits. The rows are judged at tt over 32
 fixed-seed mismatch samples at codes 0 and 10.
 
-No resistor carries DC between the halves, so the output offset is mostly the current
-error of each half times R_half. We checked that with a 1 mV threshold shift on each
-device group of the p half, in a copy of the extracted netlist at tt (outside the
-project), and weighted each shift by the kit's own threshold sigma for the group's gate
-area (5.46 mV·µm for nfet_01v8_lvt, 10.89 mV·µm for pfet_01v8_lvt). The sum over both
-halves predicts 6.7 mV and 15.7 mV of sigma at codes 0 and 10, where the samples give
-6.5 mV and 14.7 mV.
-
-| Device (each half) | Sigma of Vth | Output sigma, code 0 | Output sigma, code 10 |
-|---|---|---|---|
-| Ib source Mib, W 16 L 8 | 0.96 mV | 4.5 mV | 12.8 mV |
-| M7, W 64 L 8 | 0.48 mV | 2.9 mV | 5.2 mV |
-| M3, W 64 L 8 | 0.48 mV | 2.9 mV | 5.1 mV |
-| I2 sink, W 24 L 20 | 0.25 mV | 2.3 mV | 4.1 mV |
-| M1, W 200 L 4 | 0.19 mV | 0.15 mV | 2.7 mV |
-| steering copy, W 8 L 20 | 0.43 mV | 1.4 mV | 2.4 mV |
-| cascodes M3c, M7c, I2 cascode | | 0.11 mV at most | 0.19 mV at most |
-
-The output sigma of each group counts both halves. Mib alone carries two thirds of the
-variance at code 10, and M1 only 3 %, so the offset scales with R_half (281 kΩ against
-500 kΩ) rather than with the gain. The figures above were taken with Mib as one W 16 L 8
-device. Mib is now two strings of two W 16 L 8 units in series, which acts as W 32 L 16:
-the same ratio to the bias reference and four times the area. With the core extracted,
-`signoff sim signoff/dewpa.toml rejection --corner tt -j 4` then gives an output offset
-of 0.9 mV mean and 10.6 mV sigma at code 10 (0.5 mV and 5.2 mV at code 0), so the row
-reads 32.8 mV instead of 48.7 mV. The table above predicts 11.1 mV with Mib's term
-halved. The gain, supply current and boost margin barely move (see `doc/failures.rst`).
+No resistor carries DC between the halves, so the output offset is the current error of
+each half times R_half. It grows with R_half (281 kΩ at code 0, 500 kΩ at code 10)
+rather than with the gain, and a hand estimate puts most of it on the current sources
+(Ib, I2, M3 and M7) rather than on M1. Each Ib source is therefore two strings of two
+W 16 L 8 units, which act as W 32 L 16 at the same ratio to the bias reference (see
+`doc/failures.rst`). Over the 32 samples of the run, the output offset has a mean of
+0.04 mV and a sigma of 9.8 mV at code 10, and -0.005 mV and 4.7 mV at code 0, so the
+row reads ±29.5 mV against ±50 mV. The datasheet's table gives the same mean and sigma.
 
 The `gain_change` bench runs the whole circuit through the decoder pins, driven by the
 fixture's kit buffers with 100 ns edges, with 20 mV of 1 kHz at the input. The code
@@ -152,11 +136,11 @@ corner.
 
 | Corner | Settling, 10 to 0 | Settling, 0 to 10 | Common-mode step | Common-mode settling | gain_load glitch |
 |---|---|---|---|---|---|
-| tt | 3.57 µs | 4.41 µs | 32.8 mV | 17.7 µs | 0.0095 mV |
-| ss_0c_1v62 | 3.55 µs | 4.85 µs | 25.8 mV | 17.8 µs | 0.0092 mV |
-| ss_85c_1v62 | 3.64 µs | 5.49 µs | 23.1 mV | 19.0 µs | 0.0119 mV |
-| ff_85c_1v62 | 5.10 µs | 4.41 µs | 26.0 mV | 14.5 µs | 0.0243 mV |
-| ff_0c_1v98 | 3.65 µs | 3.84 µs | 43.6 mV | 15.5 µs | 0.0091 mV |
+| tt | 3.49 µs | 4.43 µs | 32.6 mV | 18.2 µs | 0.0090 mV |
+| ss_0c_1v62 | 3.64 µs | 5.02 µs | 25.5 mV | 15.4 µs | 0.0088 mV |
+| ss_85c_1v62 | 3.15 µs | 5.53 µs | 23.0 mV | 19.0 µs | 0.0112 mV |
+| ff_85c_1v62 | 5.06 µs | 4.43 µs | 25.8 mV | 14.9 µs | 0.0205 mV |
+| ff_0c_1v98 | 3.58 µs | 3.86 µs | 43.3 mV | 16.1 µs | 0.0086 mV |
 | limit | 10 µs | 10 µs | 60 mV | | 4 mV |
 
 The common-mode step comes mostly from the R_S switch. In two copies of the deck at
@@ -176,7 +160,17 @@ copy of the deck at tt that saves them. The fixture's supply is ideal, and 100 �
 series with it left the figure unchanged. No switch toggles, so there is no charge
 injection. Nothing in the circuit needs to change for this row.
 
-### The drawn core
+### The drawn cells
+
+The core, the bias and the CMFB are each drawn by a short Magic script in `layout/`
+with the kit's device generators and straps of their own (`make layout`, GDS in
+`build/layout/`). The bias and CMFB scripts share a few drawing procedures in
+`layout/common.tcl`. Each cell is signed off alone by its own configuration in
+`signoff/` (DRC in the kit's KLayout deck and Magic's full rules, LVS against its
+sheet, and one row on the cell alone, extracted), and `signoff/dewpa.toml` simulates
+all three extracted in every row. The cells are not yet placed in one macro.
+
+#### Core
 
 ![Core layout](doc/core_layout.png)
 
@@ -204,10 +198,44 @@ share one row around the steering diode with dummies at its ends, and the four I
 of each half sit in a row of their own above the PMOS band, on the load's grid, with
 dummies at both ends. Every resistor string alternates p and n units in rows of equal
 vertical units, joined in serpentine with a dummy at each end of every row. M1 of each half sits in its own p-well inside
-deep n-well, tapped to S. The layout plot was drawn from the GDS by
-`scripts/plot_layout.py`, and the two plots below from the gain and walk benches of the
-whole run at tt, with the core extracted, by `scripts/datasheet.py` (both through `make
-datasheet`). The datasheet has the rest of the curves.
+deep n-well, tapped to S. The layout plots are drawn from the GDS by
+`scripts/plot_layout.py` (`make datasheet`).
+
+#### Bias and CMFB
+
+![Bias layout](doc/bias_layout.png) ![CMFB layout](doc/cmfb_layout.png)
+
+Both cells bring every port out on metal 4 at their right edge, which faces the core's
+port edge in the macro, from bottom to top in the order in which the core's left edge
+brings out the same nets (sleep first, since the decoder will sit below). The figures
+are from `signoff run signoff/bias.toml`, `signoff run signoff/cmfb.toml` (both SIGNOFF
+PASS, with the other cells as schematics through the testbenches' includes) and `make
+capm`.
+
+| Item | dewpa_bias | dewpa_cmfb |
+|---|---|---|
+| size | 53.2 µm by 77.6 µm, 4,128 µm² | 60.0 µm by 129.0 µm, 7,764 µm² |
+| what sets it | the 70 µm Rp units in height, the resistor rows, the metal 3 spines and the flat W 8 L 20 sinks in width | the 70 µm resistor units under Cc's two rows of plates in height, Cc's two columns and the pin strip in width |
+| DRC, kit KLayout deck and Magic's full rules | 0 errors | 0 errors |
+| capm.10, own KLayout check | no MIM | 0 markers |
+| LVS against its sheet | match | match (48 devices) |
+| own row, worst corner | bias_startup_common_mode 0.215 mV at ff_85c_1v62 (at most 20 mV) | cmfb_drawn_phase_margin 77.9° at ff_85c_1v62, code 7 (at least 55°) |
+| planted layout fault | Mpc's gate strapped to the vbp spine, caught by LVS | one Cc unit's top plate left unstrapped, caught by LVS |
+
+In the bias, Mnb and Msb (W 8 L 20) stand in one column between dummies, each with its
+W 4 L 1 cascode beside it, and Mpb and Mpc each sit between dummies in the n-well.
+Mnb and Msb stay single W 8 units, because the core's I2 sinks copy them in W 8 units
+and the kit bins nfet_01v8_lvt by width. The Rn and Rp strings are rows of vertical
+units in serpentine with a dummy at each end, and each power-down switch sits beside the
+node that it pulls. In the CMFB, the input pair is a 2 by 2 common centroid of W 4 L 4
+units, its two degeneration strings are interleaved in ABBA groups with Rz in the same
+row of vertical units, the loads stand as dummy, Mla, Mlb, dummy, and Cc is four 24 µm
+MIM units (4.67 pF, as in the sheet) on clear field above the devices, with Rz's
+switches at its lower edge. The input pair's W 4 units fall in another model bin than
+the sheet's W 8 devices, which moves both halves alike (see `doc/failures.rst`).
+
+The two plots below are from the gain and walk benches of the run at tt, drawn by
+`scripts/datasheet.py`. The datasheet has the rest of the curves.
 
 ![Gain of every code](doc/gain_response.png)
 
@@ -229,7 +257,8 @@ sits on a bias or gate node, never in the signal path.
 
 The last pair shortens the wake-up. Without it Cc charges to the supply in power-down,
 and the CMFB tail must slew it back before the loop settles. At ss_85c_1v62 that took
-69.6 µs; with Cc held it takes about 40 µs. Mrz (pfet_01v8 W 2 L 0.5) has an nfet_01v8
+69.6 µs in an earlier run on the schematic CMFB, and with Cc held the run above gives
+42 µs there. Mrz (pfet_01v8 W 2 L 0.5) has an nfet_01v8
 beside it on sleep_n, so Rz keeps a path wherever first sits.
 
 Every bench that ramps the supply or raises pd feeds ibias from a kit PMOS mirror on
@@ -240,9 +269,13 @@ Wake-up ends when the differential output is within 1 % of its final value and t
 output common mode within 5 mV of vocm. The figures of the power_down, wake and
 wake_ramp benches are in the results table above. Each wake run keeps its waveform in
 `wake.txt` (time from pd falling, pd, differential output, output common mode, vdd),
-from which `scripts/datasheet.py` draws the datasheet's wake-up curve. The planted fault
-cmfb_first_pullup_missing leaves first's pull-up out (DR-25), and power-down then draws
-3.1 µA at tt.
+from which `scripts/datasheet.py` draws the datasheet's wake-up curve. The wake
+benches integrate with gear, since the default trapezoidal rule rang inside the 1 %
+band. In the first 10 µs to 15 µs of a wake-up the output common mode swings from vss
+to within about 0.1 V of vdd and back before the CMFB takes hold, so the outputs are
+valid only after the wake time. The planted fault cmfb_first_pullup_missing leaves
+first's pull-up out of the CMFB's sheet and layout (DR-25), and power-down then draws
+3.3 µA at tt (`signoff sim` of power_down in a copy of the tree, CMFB extracted).
 
 ### Behavioural model
 
@@ -254,11 +287,11 @@ ranges and the supply current. Its last pin, pd (high: power-down), scales the
 transconductance, the CMFB drive and the supply current by a smooth step of the pin
 voltage, so the outputs fall to vss through R_L, and the supply current is then the
 parameter idd_pd, which the model bench takes from a block run of the bias, CMFB and
-core in power-down (0.076 nA at tt, the decoder's leakage aside, from `signoff sim
-signoff/dewpa.toml model --corner tt`). After pd falls the
+core in power-down (0.081 nA at tt, the decoder's leakage aside, in the run of the
+results table). After pd falls the
 bias comes back with the time constant tau_wake, a nominal 7.4 µs from the wake bench
 at tt (34 µs to 1 %), which is not extracted at each corner. The `model` bench (`python3 -m measure.model`) takes
-every parameter from block runs on the extracted core at the corner (the
+every parameter from block runs on the extracted cells at the corner (the
 transconductance at each coarse setting with the outputs held, the load at each fine
 setting, the follower and the headroom sweeps), runs the model and the transistors at
 every code, and prints the agreement and the model's own gain error (rows
@@ -353,7 +386,7 @@ Icarus Verilog 13 (`iverilog` and `vvp`), and one run takes about 2 s.
 Two commands do everything, from the project's root:
 
 ```
-make        # builds the netlists, the decoder, the core layout and the model, then runs
+make        # builds the netlists, the decoder, the three layouts and the model, then runs
             # the walk testbench at typical
 make test   # the same builds, then pytest, the capm.10 and output wiring checks,
             # `signoff run` on each configuration in signoff/, and a check that the
@@ -361,10 +394,9 @@ make test   # the same builds, then pytest, the capm.10 and output wiring checks
 ```
 
 `make` prints the gain of every code, loaded through the decoder pins, from the
-whole circuit on transistors with the core extracted. `make test` is what CI runs
-(`.ci/run`, which also installs the packages). Its wall time for this version has not
-been measured yet. The spec stage of `signoff run signoff/dewpa.toml` took 315 s on
-this 8-core machine.
+whole circuit on transistors with the core, the bias and the CMFB extracted. `make test`
+is what CI runs (`.ci/run`, which also installs the packages). The spec
+stage of `signoff run signoff/dewpa.toml` took 494 s on this 8-core machine.
 
 The project needs these tools on the PATH: `signoff` (the sign-off), `ngspice`,
 `xschem`, `yosys` (with its built-in slang reader), `magic`, `netgen`, `klayout`,
@@ -376,16 +408,17 @@ whole run.
 
 `signoff run` ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in `signoff/pending`,
-which CI prints. `signoff/core.toml` (the drawn core: DRC, LVS, extraction and its gain
-row), `signoff/dewpa.toml` (every row of the specification) and
-`signoff/schematic_only.toml` each end SIGNOFF PASS, and `signoff/pending` is empty.
+which CI prints. `signoff/core.toml`, `signoff/bias.toml` and `signoff/cmfb.toml` (each
+drawn cell alone: DRC, LVS, extraction and its own row), `signoff/dewpa.toml` (every row
+of the specification) and `signoff/schematic_only.toml` each end SIGNOFF PASS, and
+`signoff/pending` is empty.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: `dewpa_core`, `dewpa_cmfb`, `dewpa_bias` |
-| `layout/dewpa_core.tcl` | Magic script that draws the core, with its matching, straps and labels |
+| `layout/` | Magic scripts that draw the core, the bias and the CMFB, with their matching, straps and labels, and the drawing procedures that the bias and CMFB scripts share (`common.tcl`) |
 | `spice/dewpa.spice` | top level, which connects the leaf cells and the decoder |
 | `rtl/dewpa_decoder.sv` | gain decoder, synthesised to sky130_fd_sc_hd |
 | `tb/` | the decoder's reset testbench and the wrapper that packs its pins for `d_cosim` |
@@ -394,6 +427,6 @@ row), `signoff/dewpa.toml` (every row of the specification) and
 | `benches/` | ngspice testbenches, one for each row of the specification, and the corner crossings run outside CI (`crossings.toml`) |
 | `model/` | Verilog-A model of the amplifier (`dewpa.va`), its bench's ngspice decks and the extraction of its parameters (`extract.py`) |
 | `measure/` | THD, gain from sine fits, settling and glitches after gain changes, phase margin from double injection, the model bench's and the records' runs and results |
-| `signoff/` | sign-off configurations (the whole amplifier, the core alone, and the rows that hold on the schematic only), the locked limits and the open items |
+| `signoff/` | sign-off configurations (the whole amplifier, each drawn cell alone, and the rows that hold on the schematic only), the locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, corner crossings, the model's records |
-| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (five in circuits, one in the layout, one in the logic) |
+| `tests/` | pytest tests of the measurement and check scripts, with their cases, and the planted faults (five in circuits, three in the layouts, one in the logic) |

@@ -142,9 +142,9 @@ high. In power-down Cc of the CMFB is held near its running voltage (Mrz opens R
 end and Mzh ties the zero node to vcmfb), so the CMFB needs no slewing at wake-up.
 The curve below is the wake bench at tt and code 10, drawn by ``scripts/datasheet.py``.
 In the first 10 µs to 15 µs after pd falls the output common mode swings from vss to
-within about 0.1 V of vdd and back down to 0.2 V to 0.7 V before the CMFB loop takes
-hold, and the differential output overshoots to up to 3.7 times its final value (wake
-bench at every corner, codes 0 and 10). The outputs are valid only after the wake-up
+within 0.03 V to 0.15 V of vdd and back down to 0.15 V to 0.75 V before the CMFB loop
+takes hold, and the differential output overshoots to up to 3.7 times its final value
+(wake bench of the run of the tables, every corner, codes 0 and 10, extracted cells). The outputs are valid only after the wake-up
 time, so an ADC must not sample them before it.
 
 .. image:: wake.png

@@ -86,13 +86,15 @@ for the three analog cells are the extracted ones (`build/signoff/dewpa/netlists
 | output common-mode step after a code change (own row) | at most 60 mV | 32.6 mV | 43.3 mV | ff_0c_1v98 | extracted cells | `gain_change_common_mode` |
 | glitch after a gain_load edge without a code change (own row) | at most 4 mV | 0.009 mV | 0.020 mV | ff_85c_1v62 | extracted cells | `gain_load_glitch` |
 
-Two rows of the project's own hold outside this run. The resistance at S reads device
-parameters, which hold on the schematic only, so it is judged in
+Some rows hold outside this run. The resistance at S reads device parameters, which hold
+on the schematic only, so the project's own row `s_node_resistance` is judged in
 `signoff/schematic_only.toml` at the five corners and at the two crossings where it once
-missed (row `s_node_resistance`, at least 120 MΩ: 170 MΩ worst, at ss_0c_1v62_rlow, on
-the schematic). Each drawn cell also has a configuration of its own, with its DRC, LVS and one
-row on that cell alone (section "The drawn cells"). The corner crossings of passives against transistors were run once outside CI
-(`doc/corner_crossings.rst`), and every row holds there. Every row of the specification
+missed (at least 120 MΩ: 170 MΩ worst, at ss_0c_1v62_rlow, on the schematic). Each drawn
+cell also has a configuration of its own, with its DRC, LVS and one row on that cell
+alone (section "The drawn cells"). The corner crossings of passives against transistors
+were run once outside CI (`doc/corner_crossings.rst`), with the core extracted and the
+bias and CMFB still as schematics, and every row held there. They have not been run
+again with the bias and CMFB drawn. Every row of the specification
 is built and met, and `signoff/pending` is empty. The rows marked "own row" are the
 project's own, beyond the specification. The planted faults run in the whole run that CI
 makes.
@@ -272,7 +274,7 @@ wake_ramp benches are in the results table above. Each wake run keeps its wavefo
 from which `scripts/datasheet.py` draws the datasheet's wake-up curve. The wake
 benches integrate with gear, since the default trapezoidal rule rang inside the 1 %
 band. In the first 10 µs to 15 µs of a wake-up the output common mode swings from vss
-to within about 0.1 V of vdd and back before the CMFB takes hold, so the outputs are
+to within 0.15 V of vdd and back before the CMFB takes hold, so the outputs are
 valid only after the wake time. The planted fault cmfb_first_pullup_missing leaves
 first's pull-up out of the CMFB's sheet and layout (DR-25), and power-down then draws
 3.3 µA at tt (`signoff sim` of power_down in a copy of the tree, CMFB extracted).

@@ -117,10 +117,12 @@ Ports
      - 500, 375, 281 kΩ
 
 The latches are transparent while gain_load is high, so a static code needs only the
-pins. To change the gain while the pins are shared, set gain_code, raise gain_load and
-lower it again; the gain then holds until the next load or until rst_n falls. Codes
-change the resistor switches only, and no DC current flows in R_S or the shunts, so a
-gain change does not move the output common mode.
+pins. The latches have no power-on reset, so hold rst_n low or load a code once the
+supply is up; until then the gain is undefined. To change the gain while the pins are
+shared, set gain_code, raise gain_load and lower it again; the gain then holds until the
+next load or until rst_n falls. Codes change the resistor switches only, and no DC
+current flows in R_S or the shunts, so a gain change does not move the output common
+mode.
 
 Power-down
 ----------
@@ -307,8 +309,14 @@ zero and sh_en a thermometer. Its RTL is checked in Icarus inside ngspice agains
 model (the ``logic`` bench: every code, holds, resets and codes 11 to 15) and in an
 Icarus reset test, and its synthesised netlist goes through the stock OpenROAD flow on
 sky130hd (``flow/``), routed in 50 µm by 50 µm and timed at the slow and fast libraries
-with a 5 % derate. gain_load is timed as a clock of 10 MHz at most, and gain_code and
-rst_n may change from its falling edge on and must settle within 20 ns. pd passes to
+with a 5 % derate. gain_load is timed as a clock of 10 MHz at most, driven by a
+``sky130_fd_sc_hd__buf_1`` with an ideal edge into it, and gain_code and rst_n may then
+change from its falling edge on and must settle within 20 ns. A slower gain_load edge
+delays the decoder's clock buffers and needs the code held after it: with a 1.5 ns
+transition (20 % to 80 %) on gain_load in place of the buf_1, the hold slack is
+-0.114 ns at the slow library and -0.229 ns at the fast one, and with 0.5 ns it is
+-0.016 ns at the fast library (hand runs of ``flow/sta.tcl`` on the routed decoder, with
+gain_load's drive in ``6_final.sdc`` replaced by that transition). pd passes to
 sleep and sleep_n without a latch, as an asynchronous level, and must reach them within
 20 ns. The logic bench also raises pd in a held code, with a reset and with a gain_load
 pulse during power-down, and checks the code that the macro wakes at. The analog

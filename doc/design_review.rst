@@ -6,10 +6,11 @@ fault was worked through as a concrete case at its worst corner. The layout plan
 read the same way later (DR-8 to DR-12), and the cases that drawing the core and
 running the corner crossings raised follow them (DR-13 to DR-15). The model, the
 decoder's bench and its flow brought DR-16 to DR-24. The plan for power-down and the
-whole macro was read next (DR-25 to DR-31), and the power-down build as landed last
-(DR-32 and DR-33). DR-27 and DR-31 closed once the macro was assembled. The table
-keeps the result. Every fix is in the circuit, the layout or the benches, and no limit was eased.
-The last column names the run or row that now covers the case.
+whole macro was read next (DR-25 to DR-31), the power-down build as landed (DR-32 and
+DR-33), and the decoder's documented timing last (DR-34). DR-27 and DR-31 closed once
+the macro was assembled. The table keeps the result. Every fix is in the circuit, the
+layout, the benches or the datasheet, and no limit was eased. The last column names the
+run or row that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +353,9 @@ The last column names the run or row that now covers the case.
      - The offset and rejection rows take 32 samples, and the datasheet gives the
        offset's mean and sigma at each code.
      - Row output_offset, and the offset table of ``doc/characteristics.rst``.
+   * - DR-34
+     - A gain_load fall slower than the flow's buf_1 drive closes the latches after a
+       code changed at its midpoint; the latches have no power-on reset.
+     - minor
+     - Stated in the datasheet's Decoder and Ports sections.
+     - Hand runs of ``flow/sta.tcl``, outside CI.

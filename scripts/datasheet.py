@@ -69,9 +69,11 @@ DECODER = [
     ("Unknown outputs after reset", "logic_reset_unknowns", "", "RTL (Icarus)", "logic levels"),
     ("Router violations", "flow_route_violations", "", "routed decoder", "routed layout"),
     ("Setup slack", "flow_setup_slack_slow", "ns", "routed decoder", "ss, 100 C, 1.60 V library"),
-    ("Hold slack", "flow_hold_slack_slow", "ns", "routed decoder", "ss, 100 C, 1.60 V library"),
+    ("Hold slack", "flow_hold_slack_slow", "ns", "routed decoder",
+     "ss, 100 C, 1.60 V library, buf_1 drive"),
     ("Setup slack", "flow_setup_slack_fast", "ns", "routed decoder", "ff, -40 C, 1.95 V library"),
-    ("Hold slack", "flow_hold_slack_fast", "ns", "routed decoder", "ff, -40 C, 1.95 V library"),
+    ("Hold slack", "flow_hold_slack_fast", "ns", "routed decoder",
+     "ff, -40 C, 1.95 V library, buf_1 drive"),
     ("Timing derate, early and late", "flow_derate", "%", "routed decoder", "both libraries"),
 ]
 

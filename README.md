@@ -71,9 +71,9 @@ for the three analog cells are the extracted ones (`build/signoff/dewpa/netlists
 | unknown outputs after reset | 0 | 0 |  | no corner | RTL (Icarus) | `logic_reset_unknowns` |
 | decoder route violations | 0 | 0 |  | routed layout | routed decoder | `flow_route_violations` |
 | decoder setup slack, slow library | at least 0 ns | 18.3 ns |  | ss, 100 C, 1.60 V | routed decoder | `flow_setup_slack_slow` |
-| decoder hold slack, slow library | at least 0 ns | 0.402 ns |  | ss, 100 C, 1.60 V | routed decoder | `flow_hold_slack_slow` |
+| decoder hold slack, slow library | at least 0 ns | 0.402 ns |  | ss, 100 C, 1.60 V, buf_1 drive | routed decoder | `flow_hold_slack_slow` |
 | decoder setup slack, fast library | at least 0 ns | 19.3 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_setup_slack_fast` |
-| decoder hold slack, fast library | at least 0 ns | 0.126 ns |  | ff, -40 C, 1.95 V | routed decoder | `flow_hold_slack_fast` |
+| decoder hold slack, fast library | at least 0 ns | 0.126 ns |  | ff, -40 C, 1.95 V, buf_1 drive | routed decoder | `flow_hold_slack_fast` |
 | timing derate, early and late | at least 5 % | 5 % |  | both libraries | routed decoder | `flow_derate` |
 | power-down supply current, 1.8 V, 27 C (own row) | at most 50 nA | 0.575 nA |  | tt only | extracted cells | `power_down_current` |
 | power-down supply current (own row) | at most 1 µA | 0.575 nA | 10.0 nA | ff_85c_1v62 | extracted cells | `power_down_current_corners` |
@@ -405,10 +405,12 @@ and builds nothing, so it fails when a result is missing. It takes the route vio
 from the router's report and checks them against the router log's last count. It times
 the routed database with its extracted parasitics at each library alone, derated by 5 %
 early and late (`flow/sta.tcl`). gain_load is timed as the latches' clock at 10 MHz,
-and gain_code and rst_n may change from its falling edge on, which makes the hold check
-the tight one. pd is an asynchronous level from the chip's power manager, so it is not
-timed against gain_load; the path from pd to sleep and sleep_n is bounded at 20 ns
-instead, and that bound sets the worst setup slack. The bench also reads
+driven like every input by a sky130_fd_sc_hd__buf_1, and gain_code and rst_n may then
+change from its falling edge on, which makes the hold check the tight one. A slower
+gain_load edge needs the code held after it (the datasheet's Decoder section). pd is an
+asynchronous level from the chip's power manager, so it is not timed against
+gain_load; the path from pd to sleep and sleep_n is bounded at 20 ns instead, and that
+bound sets the worst setup slack. The bench also reads
 `flow/pins.tcl` back and fails unless every signal pin of `6_final.odb` is exactly
 there (`pins_misplaced`), every power pin is on metal4 (`power_pins_off_metal4`) and the
 GDS has metal drawn under every pin shape (`pins_undrawn`). No row of the

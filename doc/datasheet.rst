@@ -311,11 +311,11 @@ Icarus reset test, and its synthesised netlist goes through the stock OpenROAD f
 sky130hd (``flow/``), routed in 50 µm by 50 µm and timed at the slow and fast libraries
 with a 5 % derate. gain_load is timed as a clock of 10 MHz at most, driven by a
 ``sky130_fd_sc_hd__buf_1`` with an ideal edge into it, and gain_code and rst_n may then
-change from its falling edge on and must settle within 20 ns. A slower gain_load edge
-delays the decoder's clock buffers and needs the code held after it: with a 1.5 ns
+change from its falling edge on and must settle within 20 ns. A much slower gain_load
+edge delays the decoder's clock buffers and needs the code held after it: with a 0.5 ns
 transition (20 % to 80 %) on gain_load in place of the buf_1, the hold slack is
--0.114 ns at the slow library and -0.229 ns at the fast one, and with 0.5 ns it is
--0.016 ns at the fast library (hand runs of ``flow/sta.tcl`` on the routed decoder, with
+-0.016 ns at the fast library, and with 1.5 ns it is -0.114 ns at the slow library and
+-0.229 ns at the fast one (hand runs of ``flow/sta.tcl`` on the routed decoder, with
 gain_load's drive in ``6_final.sdc`` replaced by that transition). pd passes to
 sleep and sleep_n without a latch, as an asynchronous level, and must reach them within
 20 ns. The logic bench also raises pd in a held code, with a reset and with a gain_load

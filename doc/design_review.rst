@@ -354,8 +354,8 @@ run or row that now covers the case.
        offset's mean and sigma at each code.
      - Row output_offset, and the offset table of ``doc/characteristics.rst``.
    * - DR-34
-     - A gain_load fall slower than the flow's buf_1 drive closes the latches after a
-       code changed at its midpoint; the latches have no power-on reset.
+     - A 0.5 ns or slower gain_load fall closes the latches after a code changed at its
+       midpoint (fast library); the latches have no power-on reset.
      - minor
-     - Stated in the datasheet's Decoder and Ports sections.
+     - The datasheet states both.
      - Hand runs of ``flow/sta.tcl``, outside CI.

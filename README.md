@@ -406,15 +406,15 @@ from the router's report and checks them against the router log's last count. It
 the routed database with its extracted parasitics at each library alone, derated by 5 %
 early and late (`flow/sta.tcl`). gain_load is timed as the latches' clock at 10 MHz,
 driven like every input by a sky130_fd_sc_hd__buf_1, and gain_code and rst_n may then
-change from its falling edge on, which makes the hold check the tight one. A slower
-gain_load edge needs the code held after it (the datasheet's Decoder section). pd is an
-asynchronous level from the chip's power manager, so it is not timed against
+change from its falling edge on, which makes the hold check the tight one. A much
+slower gain_load edge needs the code held after it (the datasheet's Decoder section).
+pd is an asynchronous level from the chip's power manager, so it is not timed against
 gain_load; the path from pd to sleep and sleep_n is bounded at 20 ns instead, and that
-bound sets the worst setup slack. The bench also reads
-`flow/pins.tcl` back and fails unless every signal pin of `6_final.odb` is exactly
-there (`pins_misplaced`), every power pin is on metal4 (`power_pins_off_metal4`) and the
-GDS has metal drawn under every pin shape (`pins_undrawn`). No row of the
-specification holds these three, so the bench's exit code does.
+bound sets the worst setup slack. The bench also reads `flow/pins.tcl` back and fails
+unless every signal pin of `6_final.odb` is exactly there (`pins_misplaced`), every
+power pin is on metal4 (`power_pins_off_metal4`) and the GDS has metal drawn under every
+pin shape (`pins_undrawn`). No row of the specification holds these three, so the
+bench's exit code does.
 
 The pins are metal2 rectangles 0.28 µm wide that reach 1 µm into the die from its edge,
 centred on metal2 tracks. The outputs sit on the top edge and face the core's switch
